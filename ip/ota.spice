@@ -1,0 +1,32 @@
+* descurve_ota — folded-cascode OTA, large PMOS input pair, dominant-pole capacitor from OUT to VDD
+* Budget: 1.6 uA at tt (tail 1.1, two cascode legs 0.27), 2.4 uA at fast_hot; offset sigma 0.41 mV; PD: 3 nA at fast_hot
+.subckt descurve_ota VDD VSS INP INN OUT VBP VBN VCP VCN PD_HV PDB_HV
+
+* tail: four VBP units, 1.1 uA at tt
+XM1 tail VBP VDD VDD sg13_hv_pmos w=4u l=10u ng=4
+* input pair: W*L = 500 um2, 0.2 mV a device (Avt 4.5 mV*um), 0.29 mV for the pair; moderate inversion
+* bulk on VDD: body effect lifts the tail and the folding headroom at fast_hot
+XM2 fold_plus INP tail VDD sg13_hv_pmos w=100u l=5u ng=10
+XM3 fold_minus INN tail VDD sg13_hv_pmos w=100u l=5u ng=10
+* folding sinks: three VBN units, 0.82 uA; long and strongly inverted, 0.19 mV at the input
+XM4 fold_plus VBN VSS VSS sg13_hv_nmos w=7.2u l=48u ng=3
+XM5 fold_minus VBN VSS VSS sg13_hv_nmos w=7.2u l=48u ng=3
+* NMOS cascodes, 0.27 uA a leg
+XM6 mirror VCN fold_plus VSS sg13_hv_nmos w=10u l=2u
+XM7 OUT VCN fold_minus VSS sg13_hv_nmos w=10u l=2u
+* cascoded load mirror: 0.21 mV at the input; short loads keep the mirror pole near 2 MHz
+XM8 load_plus mirror VDD VDD sg13_hv_pmos w=1.8u l=9u
+XM9 load_minus mirror VDD VDD sg13_hv_pmos w=1.8u l=9u
+XM10 mirror VCP load_plus VDD sg13_hv_pmos w=4u l=2u
+XM11 OUT VCP load_minus VDD sg13_hv_pmos w=4u l=2u
+
+* dominant pole: 3.5 pF from OUT to VDD, bottom plate on VDD
+XC1 OUT VDD cap_cmim w=48.3u l=48.3u
+
+* power-down: OUT and mirror to VDD, folding nodes to VSS, the tail held by the pair
+* folding nodes at VSS rather than the tail at VDD: live 1 us after the bias, not 5 us, for 3 nA of junction leakage
+XM12 OUT PDB_HV VDD VDD sg13_hv_pmos w=1u l=0.5u
+XM13 mirror PDB_HV VDD VDD sg13_hv_pmos w=1u l=0.5u
+XM14 fold_plus PD_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
+XM15 fold_minus PD_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
+.ends descurve_ota

@@ -1,0 +1,45 @@
+* descurve_startup: PD-gated injection into the bias cell and the core, released on the core current
+* budget 0.5 uA once started (sense copy 0.3 uA, pull-up 0.2 uA); 20 uA replica only during KICK
+
+.subckt descurve_startup VDD VSS PD_HV PDB_HV KICK_HV ISNS SU VG
+* DEAD DETECTOR
+* ISNS is 1/32 of MP. Release at about 5 uA of MP current: above twice the shunt-only current
+* of the dead band, below the nominal current at every corner. rhigh falls with temperature
+* while the NMOS threshold falls too, so the threshold current moves less than either.
+XRS    ISNS VSS VSS rhigh w=0.5u l=920u
+XMDET  DEAD ISNS VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+* weak pull-up, off in PD: four long devices in series keep it near 0.2 uA
+XMPU1  DEAD PD_HV PU1 VDD sg13_hv_pmos w=0.3u l=40u ng=1
+XMPU2  PU1  PD_HV PU2 VDD sg13_hv_pmos w=0.3u l=40u ng=1
+XMPU3  PU2  PD_HV PU3 VDD sg13_hv_pmos w=0.3u l=40u ng=1
+XMPU4  PU3  PD_HV VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1
+XMPDD  DEAD PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+
+* INJECTION WHILE DEAD
+XMDI1  ALIVE DEAD VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMDI2  ALIVE DEAD VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
+* SU is the bias cell's NMOS gate line: a few uA pushed in starts it
+* long devices bound the pull, so the running loop overrides them
+XMSU   SU ALIVE VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1
+XMVG   VG DEAD VSS VSS sg13_hv_nmos w=0.3u l=40u ng=1
+
+* KICK: BIAS INJECTION AND VG PRESET
+XMSUK  SU KICKB VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1
+XMKI1  KICKB KICK_HV VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMKI2  KICKB KICK_HV VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
+* replica of MP at twice its size and current: VG is preset to its own operating point
+XMR1   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMR2   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMR3   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMR4   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMR5   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMR6   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMR7   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMR8   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+* about 20 uA at tt, (VDD - VSG)/R; only during KICK
+XRREP  PRESET RSW VSS rhigh w=0.5u l=38u
+XMRSW  RSW KICK_HV VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+* transmission gate from the replica to VG
+XMTN   VG KICK_HV PRESET VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMTP   VG KICKB   PRESET VDD sg13_hv_pmos w=2u l=0.5u ng=1
+.ends descurve_startup
