@@ -3,8 +3,8 @@
 
 .param fc=0
 
-* 0 to VDD in 100 us, then 100 us to settle
-Vdd   vdd_src 0 pwl(0 0 100u {vdd})
+* 0 to VDD in 50 us, then 50 us to settle
+Vdd   vdd_src 0 pwl(0 0 50u {vdd})
 Rdd   vdd_src VDD 1
 Vddd  VDDD 0 {vddd}
 Vpd   pd_src 0 0
@@ -18,8 +18,8 @@ Cload VREF 0 2p
 
 .control
   save VREF
-  tran 20n 200u
-  meas tran vref_end find v(VREF) at=200u
+  tran 20n 100u
+  meas tran vref_end find v(VREF) at=100u
   let vref_v = vref_end
   print vref_v
 .endc

@@ -16,8 +16,13 @@ Cload VREF 0 2p
 .nodeset v(VREF)=1.2 v(xdut.VBG)=1.2
 
 .control
-  save VREF
+  * I_NL is what Rinj carries beyond the core's two branches (kit resistors expose their branch currents)
+  save all
   dc temp -40 125 5
+  let inl = "n.xdut.xcore.xkuijk.xrinj.nr1#flow(b_re1)" - "n.xdut.xcore.xkuijk.xr1.nr1#flow(b_re1)" - "n.xdut.xcore.xkuijk.xr2.nr1#flow(b_re1)"
+  meas dc inl_hot find inl at=125
+  meas dc inl_room find inl at=25
+  meas dc inl_cold find inl at=-40
   meas dc vmax max v(VREF)
   meas dc vmin min v(VREF)
   meas dc vnom find v(VREF) at=27
@@ -30,7 +35,10 @@ Cload VREF 0 2p
     let bow_mv = 1000*(vmax - vmin)
     let vref_cold_v = vcold
     let vref_hot_v = vhot
-    print tc_ppm bow_mv vref_cold_v vref_hot_v
+    let inl_na = 1e9*inl_hot
+    let inl_room_na = 1e9*inl_room
+    let inl_cold_na = 1e9*inl_cold
+    print tc_ppm bow_mv vref_cold_v vref_hot_v inl_na inl_room_na inl_cold_na
   end
 .endc
 .end

@@ -7,13 +7,19 @@
 * of the dead band, below the nominal current at every corner. rhigh falls with temperature
 * while the NMOS threshold falls too, so the threshold current moves less than either.
 XRS    ISNS VSS VSS rhigh w=0.5u l=920u
-XMDET  DEAD ISNS VSS VSS sg13_hv_nmos w=2u l=1u ng=1
-* weak pull-up, off in PD: four long devices in series keep it near 0.2 uA
+XMDET  DEAD ISNS BIASOK VSS sg13_hv_nmos w=2u l=1u ng=1
+* in series: SU is the bias cell's NMOS gate line, low while the bias is dead, so a running core
+* with a dead bias still reads as dead (four times the bias diode's W/L sinks the 0.2 uA pull-up)
+XMBOK  BIASOK SU VSS VSS sg13_hv_nmos w=10u l=1u ng=1
+* weak pull-up: four long devices in series keep it near 0.2 uA
+* Only the one at DEAD is switched by PD, so in power-down the stack nodes sit at VDD, not afloat.
 XMPU1  DEAD PD_HV PU1 VDD sg13_hv_pmos w=0.3u l=40u ng=1
-XMPU2  PU1  PD_HV PU2 VDD sg13_hv_pmos w=0.3u l=40u ng=1
-XMPU3  PU2  PD_HV PU3 VDD sg13_hv_pmos w=0.3u l=40u ng=1
-XMPU4  PU3  PD_HV VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1
+XMPU2  PU1  VSS   PU2 VDD sg13_hv_pmos w=0.3u l=40u ng=1
+XMPU3  PU2  VSS   PU3 VDD sg13_hv_pmos w=0.3u l=40u ng=1
+XMPU4  PU3  VSS   VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1
 XMPDD  DEAD PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+* in PD both detector devices are off: hold the node between them
+XMPDB  BIASOK PD_HV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
 
 * INJECTION WHILE DEAD
 XMDI1  ALIVE DEAD VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
