@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed twice by reading, before design work: once for ordinary operation, limits
+and mode changes, and budgets (R1-R9), and once more against the specification (C1-C5). Each
+finding below was worked through a concrete case; the fix is in the design or its benches, and the
+last column names the bench or run that covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - npn13G2's card (TNF 1.5e-4) puts an unshunted Kuijk's flat point near 1.04 V, so shunts
+       sized from the textbook bandgap voltage give 1.144 V or a 163 ppm/°C tilt.
+     - high
+     - Shunts sized from a simulated flat point (1 + R1/R4 = 1.15).
+     - vbe_fit (flat_point_v), kuijk_dc, tc
+   * - R2
+     - I_NL injected at the core's node A is amplified about 100 times, so the hot end moves by
+       40-125 mV.
+     - high
+     - I_NL is sunk from INL below Rinj, so VREF moves by I_NL·Rinj; the self-loop through MP is
+       held under 0.2.
+     - tc (inl_hot_na), nl_dc (nl_loop_gain)
+   * - R3
+     - A voltage break at VG removes the VG pole and cuts the nl path, so the margin read is not
+       the loop's.
+     - high
+     - Tian's probe at VG, every device on VG on the load side, nl active, both FC states.
+     - loop (pm_deg)
+   * - R4
+     - With the dominant capacitor to ground, 45 dB at 10 kHz needs about 30 MHz of loop gain.
+     - high
+     - Dominant capacitor from VG to VDD, so VG follows VDD; the loop and the filter take their
+       shares.
+     - psrr (psrr_db, psrr_1k_db)
+   * - R5
+     - A final value read at 30 us is not final, and a core latched at 0 V passes two wake rows.
+     - high
+     - Final value from the deck's own PD-low operating point; wake_us printed only when VREF at
+       READY is in the window; pull-down on VBG; FC switch closed in PD.
+     - wake, pd
+   * - R6
+     - An unbounded kick inside the fast-charge window drives VBG toward VDD.
+     - high
+     - KICK ends before FC rises and presets VG from a replica of MP, a bounded value.
+     - wake (vbg_peak_v, fc_error_mv)
+   * - R7
+     - The start-up can release in the dead band, where only the OTA offset decides.
+     - high
+     - Release above twice the shunt-only current; runs over mismatch and with FC high at
+       slow_cold.
+     - startup (startup_vref_v, startup_mc_v, startup_fc_v)
+   * - R8
+     - The wake timeline does not close at slow_cold.
+     - medium
+     - Phase times printed at every corner; VG preset; counts set from the slowest corner.
+     - wake (kick, FC and settle times)
+   * - R9
+     - Power-down benched only at t = 0 hides a node with no DC path.
+     - medium
+     - PD entered from the active state for 20 us; distance of the bias lines from their rails.
+     - pd (idd_pd_na, pd_vref_mv, pd_bias_rail_mv), float
+   * - C1
+     - A curvature generator that never turns on, or conducts at every temperature, passes every
+       locked row: the uncorrected TC already meets them.
+     - high
+     - Binding rows on I_NL at 125 °C (a band around the design value) and at 25 °C (near zero),
+       and a goal that the corrected bow is at least 0.5 mV below the uncorrected one at tt.
+     - tc (inl_hot_na, inl_room_na, bow_typ_mv), tc_nonl, goal bow_gain_mv
+   * - C2
+     - Skipping samples outside 1.176-1.224 V truncates the distribution, so a 16 mV sigma reads
+       about 12 mV; failing them fails a good design.
+     - medium
+     - Every sample of a started core is printed; only a core outside 1.0-1.4 V prints nothing,
+       and a missing sample fails the row. Start-up over mismatch uses the same window.
+     - mismatch (vref_sigma_mv), startup (startup_mc_v)
+   * - C3
+     - A 20 us power-down run cannot show a floating gate: with 1 pA on 100 fF it moves 0.2 mV,
+       and after 50 ms it can turn a branch on.
+     - medium
+     - Two PD-high operating points with 1e15 ohm from every node to VSS and then to VDD; the
+       largest node shift and the supply current in both.
+     - float (float_mv, float_idd_vss_na, float_idd_vdd_na)
+   * - C4
+     - The 60 and 15 ppm/°C limits and the model's 1 mV apply to the extracted core, but no row
+       names it; a 2 % change of R1/R3 by the layout adds about 25 ppm/°C.
+     - high
+     - The drawn core gets its own configuration with the temperature sweep in closed loop at
+       every corner and both TC rows, and the model is compared with that sweep.
+     - not built yet: listed in signoff/pending (core layout)
+   * - C5
+     - With VDDD up and RST_N released before VDD is valid, the sequencer counts on an
+       unpowered analog part and READY rises with VREF near 0 V.
+     - high
+     - The chip holds PD high or RST_N low until VDD has reached 3.0 V (pins table); a
+       whole-circuit power-up run follows that order and checks READY.
+     - powerup (powerup_wake_us, powerup_ready_error_mv), powerup_order (recorded)
