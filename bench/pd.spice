@@ -33,7 +33,12 @@ Cload VREF 0 2p
   if vref_active > 1.0 and vref_active < 1.4
     let idd_pd_na = abs(1e9*idd)
     let vref_mv = abs(1000*vref_end)
-    let bias_rail_mv = 1000*vecmax(abs(vdd_end - vbp_end) & abs(vbn_end) & abs(vdd_end - vcp_end) & abs(vcn_end))
+    let rails = vector(4)
+    let rails[0] = abs(vdd_end - vbp_end)
+    let rails[1] = abs(vbn_end)
+    let rails[2] = abs(vdd_end - vcp_end)
+    let rails[3] = abs(vcn_end)
+    let bias_rail_mv = 1000*vecmax(rails)
     let vg_rail_mv = 1000*abs(vdd_end - vg_end)
     print idd_pd_na vref_mv bias_rail_mv vg_rail_mv
   end

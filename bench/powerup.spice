@@ -26,9 +26,11 @@ Cready READY 0 10f
   * final value: this deck's own operating point with PD low and VDD final
   op
   let vref_op = v(VREF)
-  set vref_final = $&vref_op
+  * the op plot keeps the final value at full precision through the transient
+  set op_plot = $curplot
 
   tran 20n 32u
+  let vref_final = {$op_plot}.vref_op
   meas tran vddd_level find v(VDDD) at=1u
   let half = vddd_level/2
   meas tran t_pd when v(PD)=$&half fall=1
@@ -38,16 +40,16 @@ Cready READY 0 10f
   * VREF while VDD ramps under PD: the PD shifter needs about 0.6 V of VDD
   let vref_magnitude = abs(v(VREF))
   meas tran vref_ramp max vref_magnitude from=0 to=$&t_pd
-  let vref_error = abs(v(VREF) - $vref_final)
+  let vref_error = abs(v(VREF) - vref_final)
   meas tran ready_error max vref_error from=$&t_ready to=32u
 
   * guard: the final value and VREF at READY must both lie in the window
-  if $vref_final > 1.176 and $vref_final < 1.224 and vref_ready > 1.176 and vref_ready < 1.224
+  if vref_final > 1.176 and vref_final < 1.224 and vref_ready > 1.176 and vref_ready < 1.224
     let wake_us = 1e6*(t_ready - t_pd)
     let ready_error_mv = 1000*ready_error
     let vref_v = vref_end
     let ramp_vref_mv = 1000*vref_ramp
-    let vref_final_v = $vref_final
+    let vref_final_v = vref_final
     print wake_us ready_error_mv vref_v ramp_vref_mv vref_final_v
   end
 .endc

@@ -25,9 +25,11 @@ Cready READY 0 10f
   * final value: this deck's own operating point with PD low
   op
   let vref_op = v(VREF)
-  set vref_final = $&vref_op
+  * the op plot keeps the final value at full precision through the transient
+  set op_plot = $curplot
 
   tran 20n 20u
+  let vref_final = {$op_plot}.vref_op
   meas tran vddd_level find v(VDDD) at=1u
   let half = vddd_level/2
   meas tran t_pd_rise when v(PD)=$&half rise=1
@@ -37,18 +39,18 @@ Cready READY 0 10f
   meas tran t_ready when v(READY)=$&half rise=1 from=$&t_pd
   meas tran vref_ready find v(VREF) when v(READY)=$&half rise=1 from=$&t_pd
   meas tran vref_end find v(VREF) at=20u
-  let vref_error = abs(v(VREF) - $vref_final)
+  let vref_error = abs(v(VREF) - vref_final)
   meas tran ready_error max vref_error from=$&t_ready to=20u
   * READY must not rise in the first, interrupted wake
   meas tran ready_early max v(READY) from=0 to=$&t_pd
 
   * guard: PD rose with FC high and READY low, and the final value and VREF at READY lie in the window
-  if fc_at_pd > half and ready_early < half and $vref_final > 1.176 and $vref_final < 1.224 and vref_ready > 1.176 and vref_ready < 1.224
+  if fc_at_pd > half and ready_early < half and vref_final > 1.176 and vref_final < 1.224 and vref_ready > 1.176 and vref_ready < 1.224
     let wake_us = 1e6*(t_ready - t_pd)
     let ready_error_mv = 1000*ready_error
     let vref_v = vref_end
     let pd_vref_mv = 1000*abs(vref_pd)
-    let vref_final_v = $vref_final
+    let vref_final_v = vref_final
     print wake_us ready_error_mv vref_v pd_vref_mv vref_final_v
   end
 .endc

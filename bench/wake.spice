@@ -25,9 +25,11 @@ Cready READY 0 10f
   * final value: this deck's own operating point with PD low
   op
   let vref_op = v(VREF)
-  set vref_final = $&vref_op
+  * the op plot keeps the final value at full precision through the transient
+  set op_plot = $curplot
 
   tran 20n 30u
+  let vref_final = {$op_plot}.vref_op
   set wr_singlescale
   wrdata wake_waveforms v(VREF) v(xdut.xanalog.VBG) v(PD) v(xdut.kick) v(xdut.fc) v(READY)
   meas tran vddd_level find v(VDDD) at=1u
@@ -42,12 +44,12 @@ Cready READY 0 10f
   meas tran vref_fc find v(VREF) when v(xdut.fc)=$&half fall=1
   meas tran vref_end find v(VREF) at=30u
   meas tran vbg_peak max v(xdut.xanalog.VBG) from=$&t_pd to=$&t_ready
-  let vref_error = abs(v(VREF) - $vref_final)
+  let vref_error = abs(v(VREF) - vref_final)
   meas tran ready_error max vref_error from=$&t_ready to=30u
   meas tran idd avg i(Vdd) from=25u to=30u
 
   * guard: the final value and VREF at READY must both lie in the window
-  if $vref_final > 1.176 and $vref_final < 1.224 and vref_ready > 1.176 and vref_ready < 1.224
+  if vref_final > 1.176 and vref_final < 1.224 and vref_ready > 1.176 and vref_ready < 1.224
     let wake_us = 1e6*(t_ready - t_pd)
     let ready_error_mv = 1000*ready_error
     let vref_v = vref_end
@@ -56,9 +58,9 @@ Cready READY 0 10f
     let kick_end_us = 1e6*(t_kick_fall - t_pd)
     let fc_start_us = 1e6*(t_fc_rise - t_pd)
     let fc_end_us = 1e6*(t_fc_fall - t_pd)
-    let fc_error_mv = 1000*abs(vref_fc - $vref_final)
+    let fc_error_mv = 1000*abs(vref_fc - vref_final)
     let vbg_peak_v = vbg_peak
-    let vref_final_v = $vref_final
+    let vref_final_v = vref_final
     print wake_us ready_error_mv vref_v idd_active_ua vref_final_v
     print kick_start_us kick_end_us fc_start_us fc_end_us fc_error_mv vbg_peak_v
   end

@@ -1,7 +1,7 @@
 // Wake-up sequencer of descurve: after PD falls, KICK, a one-cycle gap, FC, a settling count, then READY.
 module descurve_seq #(
     parameter int N_KICK = 12,
-    parameter int N_FC = 40,
+    parameter int N_FC = 52,
     parameter int N_SETTLE = 8
 ) (
     input  logic CLK,

@@ -1,0 +1,31 @@
+* standin_descurve: descurve of known timing for bench/wake.spice. PD falling starts one 10 us RC
+* timer; READY, kick and fc switch where the timer passes the level of their time after PD falls.
+* Params: wake, kick_start, kick_end, fc_start, fc_end (s after PD falls); ready_falls (0: READY
+* rises at wake; 1: READY starts high and falls there); vref_final (V); settle (s, time constant of
+* VREF and VBG from PD falling); bump_early, bump_late (V on VREF at 12 us and 20 us); vbg_bump,
+* vbg_late (V on VBG at 6 us and 15 us); load (ohm on VDD with PD low).
+.subckt descurve VDD VDDD VSS PD CLK RST_N VREF READY
+XANALOG VDD VDDD VSS PD kick fc VREF descurve_analog
+
+* timer: 0 under PD, to 1 from PD falling
+.func passed(t) {0.5*(1 + tanh((v(timer) - (1 - exp(-t/10u)))/1e-3))}
+Bstart start VSS V = 1 - v(PD)/v(VDDD)
+Rtimer start timer 10k
+Ctimer timer VSS 1n
+
+Bready READY VSS V = v(VDDD)*({ready_falls} + (1 - 2*{ready_falls})*passed({wake}))
+Bkick  kick  VSS V = v(VDDD)*passed({kick_start})*(1 - passed({kick_end}))
+Bfc    fc    VSS V = v(VDDD)*passed({fc_start})*(1 - passed({fc_end}))
+
+* a resistor switched by PD
+Bload VDD VSS I = v(VDD)/{load}*(1 - v(PD)/v(VDDD))
+.ends descurve
+
+.subckt descurve_analog VDD VDDD VSS PD KICK FC VREF
+* settling: 0 under PD, to 1 from PD falling
+Bstart start VSS V = 1 - v(PD)/v(VDDD)
+Rsettle start settled 10k
+Csettle settled VSS {settle/10k}
+Bvref VREF VSS V = {vref_final}*v(settled) + {bump_early}*exp(-((time - 12u)/1u)^2) + {bump_late}*exp(-((time - 20u)/1u)^2)
+Bvbg  VBG  VSS V = {vref_final}*v(settled) + {vbg_bump}*exp(-((time - 6u)/0.2u)^2) + {vbg_late}*exp(-((time - 15u)/0.2u)^2)
+.ends descurve_analog
