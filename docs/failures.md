@@ -13,7 +13,17 @@ READY rose at 6.7 us with VREF 1.206 V against a final 1.199 V (ready_error_mv 7
   margin 65 degrees with FC high); the fast-charge switch is also closed during KICK
   (fc_hv = FC or PD or KICK), so the preset MP current charges VBG and VREF together before the
   loop takes over; KICK went from 8 to 12 cycles; the replica resistor that sets the preset current
-  went from 34 um to 38 um, since it gave 12 % too much current. ready_error_mv is now 0.13 at tt.
+  went from 34 um to 38 um, since it gave 12 % too much current. ready_error_mv was then 0.13 at tt.
+
+## VREF 2.7 mV off at READY at the cold corner (wake, slow_cold)
+With 40 fast-charge cycles the tt run met every wake row, but slow_cold gave ready_error_mv 2.73
+and the power-up and re-wake runs 3.1 and 3.2 mV.
+- Cause: at slow_cold the loop settles VBG more slowly (lower OTA bias, larger wcs resistors and
+  capacitors), so VBG was still about 2 mV from its final value when FC fell, and VREF then crept
+  to it through Rf after READY.
+- Fix: N_FC went from 40 to 52 cycles, sized at the slowest corner. The wake runs
+  (`make wake`, schematic) now give ready_error_mv 0.19 at tt, 0.82 at slow_cold and 0.13 at
+  fast_hot, with wake_us 7.53 at every corner.
 
 ## Timestep too small at PD falling (wake, tt)
 ngspice stopped 2.4 ns after PD fell, on the Q1 tile, once the switch was closed during KICK.
