@@ -43,20 +43,19 @@ switch in 0.1 ns and drive sg13g2 buffer cells on VDDD, which drive ctrl's level
 ## Results
 
 Every figure below is from the schematic (no layout is extracted yet), from `signoff run
-signoff/descurve.toml` unless the run column names a make target, which runs one bench at every
-corner. The worst corner is named. Corners: tt (3.3 V, 27 °C), slow_cold (ss, wcs passives and
+signoff/descurve.toml` as CI runs it (about 18 minutes on 8 cores). The worst corner is named. Corners: tt (3.3 V, 27 °C), slow_cold (ss, wcs passives and
 bipolars, 3.0 V, -40 °C), fast_hot (ff, bcs, 3.6 V, 125 °C).
 
 | row | limit | figure | where | source | run |
 |---|---|---|---|---|---|
-| vref_typ_v | 1.19-1.21 V | 1.1989 V | tt | schematic | make wake |
-| vref_v | 1.176-1.224 V | 1.1936-1.2026 V | fast_hot, slow_cold | schematic | make wake |
+| vref_typ_v | 1.19-1.21 V | 1.1989 V | tt | schematic | signoff run |
+| vref_v | 1.176-1.224 V | 1.1936-1.2026 V | fast_hot, slow_cold | schematic | signoff run |
 | tc_ppm | at most 60 ppm/°C | 23.0 | slow_cold | schematic | signoff run |
 | tc_typ_ppm (stretch) | at most 15 ppm/°C | 5.76 | tt | schematic | signoff run |
 | vref_sigma_mv | at most 12 mV | 9.52 | tt, 40 samples | schematic | signoff run |
-| wake_us | at most 10 us | 7.53 | slow_cold | schematic | make wake |
-| ready_error_mv | at most 2 mV | 0.82 | slow_cold | schematic | make wake |
-| idd_active_ua | at most 30 uA | 19.3 | tt | schematic | make wake |
+| wake_us | at most 10 us | 7.53 | slow_cold | schematic | signoff run |
+| ready_error_mv | at most 2 mV | 0.82 | slow_cold | schematic | signoff run |
+| idd_active_ua | at most 30 uA | 19.3 | tt | schematic | signoff run |
 | idd_pd_na | at most 100 nA | 7.94 | fast_hot, 125 °C | schematic | signoff run |
 | pd_vref_mv | at most 5 mV | 0.009 | fast_hot, 125 °C | schematic | signoff run |
 | psrr_db | at least 45 dB | 48.0 | slow_cold | schematic | signoff run |
@@ -79,10 +78,10 @@ The curvature correction and the project's own rows:
 | flat_point_v, unshunted core | 1.03-1.07 V | 1.042 | tt | schematic | signoff run |
 | startup_mc_v, 40 mismatch samples | 1.0-1.4 V | 1.183-1.222 | tt | schematic | signoff run |
 | startup_fc_v, FC high, KICK low | 1.176-1.224 V | 1.2027 | slow_cold | schematic | signoff run |
-| powerup_wake_us | at most 10 us | 7.53 | slow_cold | schematic | make powerup |
-| powerup_ready_error_mv | at most 2 mV | 0.72 | slow_cold | schematic | make powerup |
-| rewake_wake_us | at most 10 us | 7.53 | slow_cold | schematic | make rewake |
-| rewake_ready_error_mv | at most 2 mV | 0.68 | slow_cold | schematic | make rewake |
+| powerup_wake_us | at most 10 us | 7.53 | slow_cold | schematic | signoff run |
+| powerup_ready_error_mv | at most 2 mV | 0.72 | slow_cold | schematic | signoff run |
+| rewake_wake_us | at most 10 us | 7.53 | slow_cold | schematic | signoff run |
+| rewake_ready_error_mv | at most 2 mV | 0.68 | slow_cold | schematic | signoff run |
 | float_mv | at most 500 mV | 235 | slow_cold | schematic | signoff run |
 | float_idd_vss_na, float_idd_vdd_na | at most 100 nA | 7.81 | fast_hot | schematic | signoff run |
 | pd_bias_rail_mv | at most 50 mV | 0.0002 | fast_hot | schematic | signoff run |
