@@ -5,10 +5,12 @@ CONFIG := signoff/descurve.toml
 BENCHES := tc tc_nonl mismatch wake pd psrr loop startup powerup rewake float vbe_fit kuijk_dc bias_dc ota_ac nl_dc ls_tran powerup_order
 CORNER ?=
 PLOT_PYTHON := /usr/bin/python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE_GDS := build/layout/descurve_core.gds
 
-.PHONY: build sim test unit deps clean $(BENCHES)
+.PHONY: build layout extracted rules picture sim test unit deps crossings mismatch_long clean $(BENCHES)
 
-build: build/$(SEQ_TOP).so
+build: build/$(SEQ_TOP).so extracted
 
 build/$(SEQ_TOP).so: $(SEQ_SOURCES)
 	rm -rf build/vlnggen
@@ -16,16 +18,35 @@ build/$(SEQ_TOP).so: $(SEQ_SOURCES)
 	cd build/vlnggen && ngspice vlnggen -- --top-module $(SEQ_TOP) -Wall $(addprefix ../../,$(SEQ_SOURCES))
 	mv build/vlnggen/.so $@
 
+# LAYOUT
+layout:
+	rm -f $(CORE_GDS)
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/core.py -rd out=$(CORE_GDS)
+	test -s $(CORE_GDS)
+
+# Magic's netlist through signoff, with the schematic's selft=0 (layout/sim_netlist.py)
+extracted: layout
+	rm -rf build/extracted
+	signoff extract layout/extract.toml descurve_core
+	python3 layout/sim_netlist.py build/extracted/descurve_core.spice build/extracted/descurve_core_sim.spice
+
+rules: layout
+	python3 layout/rules.py $(CORE_GDS) descurve_core
+
+picture: layout
+	$(KLAYOUT) -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/core_layout.png
+
 # MAIN JOB
 sim: build deps
 	signoff sim $(CONFIG) wake --corner tt
-	$(PLOT_PYTHON) docs/plot_wake.py build/signoff/descurve.sim.wake/spec/wake/tt/wake_waveforms docs/wake_tt.png
+	$(PLOT_PYTHON) doc/plot_wake.py build/signoff/descurve.sim.wake/spec/wake/tt/wake_waveforms doc/wake_tt.png
 
 deps:
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || apt-get install -y --no-install-recommends python3-matplotlib
 
 # SIGN-OFF AND OWN TESTS
-test: build unit
+test: build unit rules
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
 unit:
@@ -34,6 +55,13 @@ unit:
 # ONE BENCH, EVERY CORNER OR CORNER=name
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ $(if $(CORNER),--corner $(CORNER))
+
+# RECORDED RUNS, OUTSIDE CI
+crossings: build
+	bash long/crossings.sh
+
+mismatch_long: build
+	bash long/mismatch_long.sh
 
 clean:
 	rm -rf build

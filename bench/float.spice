@@ -37,8 +37,8 @@ Cload  VREF VSS 2p
     end
     op
     let supply = v(vdd_src) - v(VSS)
-    let pd_hv = v(xdut.PD_HV) - v(VSS)
-    let pdb_hv = v(xdut.PDB_HV) - v(VSS)
+    let pd_hv = v(xdut.xopen.PD_HV) - v(VSS)
+    let pdb_hv = v(xdut.xopen.PDB_HV) - v(VSS)
     * guard: no file and no current unless the part is powered down
     if pd_hv > 0.9*supply and pdb_hv < 0.1*supply
       write $file

@@ -1,10 +1,5 @@
 * loop: OTA loop phase margin by Tian's probe at VG, fast-charge switch open and closed (row pm_deg)
-.include ip/bias.spice
-.include ip/kuijk.spice
-.include ip/ota.spice
-.include ip/nl.spice
-.include ip/startup.spice
-.include ip/ctrl.spice
+.include ip/analog.spice
 
 Vdd   vdd_src 0 {vdd}
 Rdd   vdd_src VDD 1
@@ -16,24 +11,19 @@ Rkick kick_src KICK 1k
 Vfc   fc_src 0 0
 Rfc   fc_src FC 1k
 
-* descurve_analog and descurve_core as assembled in ip/, with the loop cut at VG: the OTA
-* drives VG_DRIVE, and every device on VG (MP, its copies, the start-up) is on the load side
-Xbias    VDD 0 PD_HV PDB_HV SU VBP VBN VCP VCN descurve_bias
-Xkuijk   VDD 0 VG VA VB INL VBG VREF IMP ISNS descurve_kuijk
-Xota     VDD 0 VB VA VG_DRIVE VBP VBN VCP VCN PD_HV PDB_HV descurve_ota
-Xnl      VDD 0 IMP INL PD_HV PDB_HV descurve_nl
-Xstartup VDD 0 PD_HV PDB_HV KICK_HV ISNS SU VG descurve_startup
-Xctrl    VDD VDDD 0 PD KICK FC VBG VREF PD_HV PDB_HV KICK_HV descurve_ctrl
-Cload    VREF 0 2p
+* the loop cut at VG: the OTA drives VG_OTA, and every device on VG (MP, its copies, the
+* start-up) is on the load side
+Xdut  VDD VDDD 0 PD KICK FC VREF VG VG_OTA INL INL descurve_analog_open
+Cload VREF 0 2p
 
-* Tian's probe: V(VG) = V(VG_DRIVE) + vi, and ii flows into VG
-Vprobe VG VG_DRIVE dc 0 ac 0
+* Tian's probe: V(VG) = V(VG_OTA) + vi, and ii flows into VG
+Vprobe VG VG_OTA dc 0 ac 0
 Iprobe 0 VG dc 0 ac 0
 
-.nodeset v(VREF)=1.2 v(VBG)=1.2
+.nodeset v(VREF)=1.2 v(xdut.VBG)=1.2
 
 .control
-  save VG_DRIVE VREF VDDD i(Vprobe)
+  save VG_OTA VREF VDDD i(Vprobe)
   set wr_singlescale
   foreach fc_state 0 1
     if $fc_state eq 1
@@ -49,7 +39,7 @@ Iprobe 0 VG dc 0 ac 0
     alter Vprobe ac = 1
     alter Iprobe ac = 0
     ac dec 40 10 100meg
-    let va = v(VG_DRIVE)
+    let va = v(VG_OTA)
     set voltage_run = $curplot
     alter Vprobe ac = 0
     alter Iprobe ac = 1

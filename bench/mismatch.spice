@@ -13,7 +13,7 @@ Rfc   fc_src FC 1k
 Xdut  VDD VDDD 0 PD KICK FC VREF descurve_analog
 Cload VREF 0 2p
 
-.nodeset v(VREF)=1.2 v(xdut.VBG)=1.2
+.nodeset v(VREF)=1.2 v(xdut.xopen.VBG)=1.2
 
 .control
   save VREF

@@ -14,19 +14,20 @@ Rfc   fc_src FC 1k
 Xdut  VDD VDDD 0 PD KICK FC VREF descurve_analog
 Cload VREF 0 2p
 
-.nodeset v(VREF)=1.2 v(xdut.VBG)=1.2
+.nodeset v(VREF)=1.2 v(xdut.xopen.VBG)=1.2
 
 .control
-  save VREF VDD i(Vdd) xdut.VBP xdut.VBN xdut.VCP xdut.VCN xdut.VG xdut.VBG
-  tran 5n 30u
+  save VREF VDD i(Vdd) xdut.xopen.VBP xdut.xopen.VBN xdut.xopen.VCP xdut.xopen.VCN xdut.VG xdut.xopen.VBG
+  * steps up to 200 ns once settled; the truncation-error control sets them
+  tran 5n 30u 0 200n
   meas tran vref_active find v(VREF) at=9u
   meas tran idd avg i(Vdd) from=25u to=30u
   meas tran vref_end find v(VREF) at=30u
   meas tran vdd_end find v(VDD) at=30u
-  meas tran vbp_end find v(xdut.VBP) at=30u
-  meas tran vbn_end find v(xdut.VBN) at=30u
-  meas tran vcp_end find v(xdut.VCP) at=30u
-  meas tran vcn_end find v(xdut.VCN) at=30u
+  meas tran vbp_end find v(xdut.xopen.VBP) at=30u
+  meas tran vbn_end find v(xdut.xopen.VBN) at=30u
+  meas tran vcp_end find v(xdut.xopen.VCP) at=30u
+  meas tran vcn_end find v(xdut.xopen.VCN) at=30u
   meas tran vg_end find v(xdut.VG) at=30u
 
   * guard: the part must have been active before PD

@@ -18,7 +18,7 @@ Xdut   VDD VDDD 0 PD CLK RST_N VREF READY descurve
 Cload  VREF 0 2p
 Cready READY 0 10f
 
-.nodeset v(VREF)=1.2 v(xdut.xanalog.VBG)=1.2
+.nodeset v(VREF)=1.2 v(xdut.xanalog.xopen.VBG)=1.2
 
 .control
   save VREF READY PD VDD VDDD

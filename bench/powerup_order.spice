@@ -19,7 +19,7 @@ Cload  VREF 0 2p
 Cready READY 0 10f
 
 .control
-  save VREF READY PD VDD VDDD xdut.xanalog.VBG
+  save VREF READY PD VDD VDDD xdut.xanalog.xopen.VBG
 
   tran 20n 25u
   meas tran vddd_level find v(VDDD) at=1u
@@ -30,7 +30,7 @@ Cready READY 0 10f
   meas tran vref_ready find v(VREF) when v(READY)=$&half rise=1
   * after the ramp: VBG tells a core that recovered from a filter still charging through Rf
   meas tran vref_end find v(VREF) at=25u
-  meas tran vbg_end find v(xdut.xanalog.VBG) at=25u
+  meas tran vbg_end find v(xdut.xanalog.xopen.VBG) at=25u
 
   let ready_low_vdd_v = vdd_ready
   let ready_low_vref_v = vref_ready

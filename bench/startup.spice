@@ -18,7 +18,8 @@ Cload VREF 0 2p
 
 .control
   save VREF
-  tran 20n 100u
+  * steps up to 1 us on the slow ramp; the truncation-error control sets them
+  tran 20n 100u 0 1u
   meas tran vref_end find v(VREF) at=100u
   let vref_v = vref_end
   print vref_v

@@ -10,16 +10,18 @@ Vkick kick_src 0 0
 Rkick kick_src KICK 1k
 Vfc   fc_src 0 0
 Rfc   fc_src FC 1k
-Xdut  VDD VDDD 0 PD KICK FC VREF descurve_analog
+Xdut  VDD VDDD 0 PD KICK FC VREF VG VG INL INL_SINK descurve_analog_open
 Cload VREF 0 2p
+
+* I_NL: the curvature generator's sink current, from INL into INL_SINK
+Vinl  INL INL_SINK 0
 
 .nodeset v(VREF)=1.2 v(xdut.VBG)=1.2
 
 .control
-  * I_NL is what Rinj carries beyond the core's two branches (kit resistors expose their branch currents)
-  save all
+  save VREF i(Vinl)
   dc temp -40 125 5
-  let inl = "n.xdut.xcore.xkuijk.xrinj.nr1#flow(b_re1)" - "n.xdut.xcore.xkuijk.xr1.nr1#flow(b_re1)" - "n.xdut.xcore.xkuijk.xr2.nr1#flow(b_re1)"
+  let inl = i(Vinl)
   meas dc inl_hot find inl at=125
   meas dc inl_room find inl at=25
   meas dc inl_cold find inl at=-40

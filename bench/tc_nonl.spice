@@ -1,9 +1,5 @@
-* tc_nonl: VREF against temperature with the curvature generator left out (uncorrected TC and bow)
-.include ip/bias.spice
-.include ip/kuijk.spice
-.include ip/ota.spice
-.include ip/startup.spice
-.include ip/ctrl.spice
+* tc_nonl: VREF against temperature with the curvature sink tied to VSS (uncorrected TC and bow)
+.include ip/analog.spice
 
 Vdd   vdd_src 0 {vdd}
 Rdd   vdd_src VDD 1
@@ -14,16 +10,11 @@ Vkick kick_src 0 0
 Rkick kick_src KICK 1k
 Vfc   fc_src 0 0
 Rfc   fc_src FC 1k
+* INL_SINK on VSS: the generator runs but sinks nothing from the core
+Xdut  VDD VDDD 0 PD KICK FC VREF VG VG INL 0 descurve_analog_open
+Cload VREF 0 2p
 
-* descurve_analog as assembled in ip/, without descurve_nl: the I_PTAT copy runs to ground
-Xbias    VDD 0 PD_HV PDB_HV SU VBP VBN VCP VCN descurve_bias
-Xkuijk   VDD 0 VG VA VB INL VBG VREF 0 ISNS descurve_kuijk
-Xota     VDD 0 VB VA VG VBP VBN VCP VCN PD_HV PDB_HV descurve_ota
-Xstartup VDD 0 PD_HV PDB_HV KICK_HV ISNS SU VG descurve_startup
-Xctrl    VDD VDDD 0 PD KICK FC VBG VREF PD_HV PDB_HV KICK_HV descurve_ctrl
-Cload    VREF 0 2p
-
-.nodeset v(VREF)=1.2 v(VBG)=1.2
+.nodeset v(VREF)=1.2 v(xdut.VBG)=1.2
 
 .control
   save VREF

@@ -1,4 +1,4 @@
-* wake: PD falling to READY, whole circuit with the sequencer in the loop (rows wake_us, ready_error_mv, vref_v, vref_typ_v, idd_active_ua)
+* wake: PD falling to READY, whole circuit with the sequencer in the loop (rows wake_us, ready_error_mv, vref_v, vref_typ_v, idd_active_ua, vref_peak_v)
 .include ip/descurve.spice
 
 Vdd    vdd_src 0 {vdd}
@@ -17,10 +17,10 @@ Xdut   VDD VDDD 0 PD CLK RST_N VREF READY descurve
 Cload  VREF 0 2p
 Cready READY 0 10f
 
-.nodeset v(VREF)=1.2 v(xdut.xanalog.VBG)=1.2
+.nodeset v(VREF)=1.2 v(xdut.xanalog.xopen.VBG)=1.2
 
 .control
-  save VREF READY PD VDDD xdut.xanalog.VBG xdut.kick xdut.fc i(Vdd)
+  save VREF READY PD VDDD xdut.xanalog.xopen.VBG xdut.kick xdut.fc i(Vdd)
 
   * final value: this deck's own operating point with PD low
   op
@@ -31,7 +31,7 @@ Cready READY 0 10f
   tran 20n 30u
   let vref_final = {$op_plot}.vref_op
   set wr_singlescale
-  wrdata wake_waveforms v(VREF) v(xdut.xanalog.VBG) v(PD) v(xdut.kick) v(xdut.fc) v(READY)
+  wrdata wake_waveforms v(VREF) v(xdut.xanalog.xopen.VBG) v(PD) v(xdut.kick) v(xdut.fc) v(READY)
   meas tran vddd_level find v(VDDD) at=1u
   let half = vddd_level/2
   meas tran t_pd when v(PD)=$&half fall=1
@@ -43,7 +43,8 @@ Cready READY 0 10f
   meas tran vref_ready find v(VREF) when v(READY)=$&half rise=1
   meas tran vref_fc find v(VREF) when v(xdut.fc)=$&half fall=1
   meas tran vref_end find v(VREF) at=30u
-  meas tran vbg_peak max v(xdut.xanalog.VBG) from=$&t_pd to=$&t_ready
+  meas tran vbg_peak max v(xdut.xanalog.xopen.VBG) from=$&t_pd to=$&t_ready
+  meas tran vref_peak max v(VREF) from=$&t_pd to=$&t_ready
   let vref_error = abs(v(VREF) - vref_final)
   meas tran ready_error max vref_error from=$&t_ready to=30u
   meas tran idd avg i(Vdd) from=25u to=30u
@@ -60,9 +61,10 @@ Cready READY 0 10f
     let fc_end_us = 1e6*(t_fc_fall - t_pd)
     let fc_error_mv = 1000*abs(vref_fc - vref_final)
     let vbg_peak_v = vbg_peak
+    let vref_peak_v = vref_peak
     let vref_final_v = vref_final
     print wake_us ready_error_mv vref_v idd_active_ua vref_final_v
-    print kick_start_us kick_end_us fc_start_us fc_end_us fc_error_mv vbg_peak_v
+    print kick_start_us kick_end_us fc_start_us fc_end_us fc_error_mv vbg_peak_v vref_peak_v
   end
 .endc
 .end

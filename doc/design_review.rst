@@ -2,25 +2,29 @@ Design review
 =============
 
 The plan was reviewed twice by reading, before design work: once for ordinary operation, limits
-and mode changes, and budgets (R1-R9), and once more against the specification (C1-C5). Each
-finding below was worked through a concrete case; the fix is in the design or its benches, and the
-last column names the bench or run that covers it. No limit of the specification was eased.
+and mode changes, and budgets (R1-R9), and once more against the specification (C1-C5). The landed
+first cut was then read as a design review and run at six crossing corners and over 200 mismatch
+samples (D1-D8). Each finding below was worked through a concrete case; the fix is in the design or
+its benches, the fifth column names the bench or run that covers it, and the README's results table
+gives the figures. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 32 20
+   :widths: 5 31 7 29 18 10
 
    * - ID
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - R1
      - npn13G2's card (TNF 1.5e-4) puts an unshunted Kuijk's flat point near 1.04 V, so shunts
        sized from the textbook bandgap voltage give 1.144 V or a 163 ppm/°C tilt.
      - high
      - Shunts sized from a simulated flat point (1 + R1/R4 = 1.15).
      - vbe_fit (flat_point_v), kuijk_dc, tc
+     - met, extracted core
    * - R2
      - I_NL injected at the core's node A is amplified about 100 times, so the hot end moves by
        40-125 mV.
@@ -28,45 +32,53 @@ last column names the bench or run that covers it. No limit of the specification
      - I_NL is sunk from INL below Rinj, so VREF moves by I_NL·Rinj; the self-loop through MP is
        held under 0.2.
      - tc (inl_hot_na), nl_dc (nl_loop_gain)
+     - met, extracted core
    * - R3
      - A voltage break at VG removes the VG pole and cuts the nl path, so the margin read is not
        the loop's.
      - high
      - Tian's probe at VG, every device on VG on the load side, nl active, both FC states.
      - loop (pm_deg)
+     - met, extracted core
    * - R4
      - With the dominant capacitor to ground, 45 dB at 10 kHz needs about 30 MHz of loop gain.
      - high
      - Dominant capacitor from VG to VDD, so VG follows VDD; the loop and the filter take their
        shares.
      - psrr (psrr_db, psrr_1k_db)
+     - met, extracted core
    * - R5
      - A final value read at 30 us is not final, and a core latched at 0 V passes two wake rows.
      - high
      - Final value from the deck's own PD-low operating point; wake_us printed only when VREF at
        READY is in the window; pull-down on VBG; FC switch closed in PD.
      - wake, pd
+     - met, extracted core
    * - R6
      - An unbounded kick inside the fast-charge window drives VBG toward VDD.
      - high
      - KICK ends before FC rises and presets VG from a replica of MP, a bounded value.
      - wake (vbg_peak_v, fc_error_mv)
+     - met, extracted core
    * - R7
      - The start-up can release in the dead band, where only the OTA offset decides.
      - high
      - Release above twice the shunt-only current; runs over mismatch and with FC high at
        slow_cold.
      - startup (startup_vref_v, startup_mc_v, startup_fc_v)
+     - met, extracted core
    * - R8
      - The wake timeline does not close at slow_cold.
      - medium
      - Phase times printed at every corner; VG preset; counts set from the slowest corner.
      - wake (kick, FC and settle times)
+     - met, extracted core
    * - R9
      - Power-down benched only at t = 0 hides a node with no DC path.
      - medium
      - PD entered from the active state for 20 us; distance of the bias lines from their rails.
      - pd (idd_pd_na, pd_vref_mv, pd_bias_rail_mv), float
+     - met, extracted core
    * - C1
      - A curvature generator that never turns on, or conducts at every temperature, passes every
        locked row: the uncorrected TC already meets them.
@@ -74,6 +86,7 @@ last column names the bench or run that covers it. No limit of the specification
      - Binding rows on I_NL at 125 °C (a band around the design value) and at 25 °C (near zero),
        and a goal that the corrected bow is at least 0.5 mV below the uncorrected one at tt.
      - tc (inl_hot_na, inl_room_na, bow_typ_mv), tc_nonl, goal bow_gain_mv
+     - met, extracted core
    * - C2
      - Skipping samples outside 1.176-1.224 V truncates the distribution, so a 16 mV sigma reads
        about 12 mV; failing them fails a good design.
@@ -81,6 +94,7 @@ last column names the bench or run that covers it. No limit of the specification
      - Every sample of a started core is printed; only a core outside 1.0-1.4 V prints nothing,
        and a missing sample fails the row. Start-up over mismatch uses the same window.
      - mismatch (vref_sigma_mv), startup (startup_mc_v)
+     - met, extracted core
    * - C3
      - A 20 us power-down run cannot show a floating gate: with 1 pA on 100 fF it moves 0.2 mV,
        and after 50 ms it can turn a branch on.
@@ -88,13 +102,15 @@ last column names the bench or run that covers it. No limit of the specification
      - Two PD-high operating points with 1e15 ohm from every node to VSS and then to VDD; the
        largest node shift and the supply current in both.
      - float (float_mv, float_idd_vss_na, float_idd_vdd_na)
+     - met, extracted core
    * - C4
      - The 60 and 15 ppm/°C limits and the model's 1 mV apply to the extracted core, but no row
        names it; a 2 % change of R1/R3 by the layout adds about 25 ppm/°C.
      - high
      - The drawn core gets its own configuration with the temperature sweep in closed loop at
        every corner and both TC rows, and the model is compared with that sweep.
-     - not built yet: listed in signoff/pending (core layout)
+     - signoff/core.toml (core_tc_ppm, drc, lvs); every row of signoff/descurve.toml
+     - closed: the core is drawn and every row runs on its extraction
    * - C5
      - With VDDD up and RST_N released before VDD is valid, the sequencer counts on an
        unpowered analog part and READY rises with VREF near 0 V.
@@ -102,3 +118,52 @@ last column names the bench or run that covers it. No limit of the specification
      - The chip holds PD high or RST_N low until VDD has reached 3.0 V (pins table); a
        whole-circuit power-up run follows that order and checks READY.
      - powerup (powerup_wake_us, powerup_ready_error_mv), powerup_order (recorded)
+     - met, extracted core
+   * - D1
+     - Once descurve_core is one extracted cell, the OTA output and MP's gates are one net, so Tian's probe has no place, nl cannot be left out, and the tc bench reads I_NL through resistor branch names that extraction renames.
+     - high
+     - Core pins VG_OTA and INL_SINK, strapped to VG and INL in descurve_analog; descurve_analog_open leaves both pairs open for the loop, tc and tc_nonl benches, which now run on the extracted core.
+     - loop (pm_deg), tc (inl_hot_na, inl_room_na), tc_nonl (tc_nonl_ppm, bow_nonl_typ_mv at 3.3 V)
+     - met, extracted core
+   * - D2
+     - No schematic carried wire loads; the slow_cold wake and PSRR are the rows they move first.
+     - medium
+     - A WIRE LOADS section in bias, start-up and control from a floorplan estimate (README); the drawn core carries its extracted capacitance.
+     - every row
+     - met, extracted core with wire-loaded leaves
+   * - D3
+     - A settled wake prints ready_error_mv = 0.063, which signoff reads as a figure without its prefix and fails.
+     - medium
+     - as_printed for ready_error_mv in wake, powerup and rewake, and for inl_room_na in tc.
+     - wake, powerup, rewake, tc
+     - met
+   * - D4
+     - The two unused state codes go to DONE with READY high; forced during CHARGING, READY rose a clock later with VBG unsettled.
+     - high
+     - DONE as its own case, the default to IDLE with every output low.
+     - the sequencer's Icarus bench, not built yet
+     - open, in signoff/pending
+   * - D5
+     - At fast_hot the MP replica preset lifted VREF to 1.45 V before READY, past what a regulator on the 1.32 V core rail may follow.
+     - high
+     - The preset's replica resistor is rppd like the core's, so the preset follows the core's current; KICK lasts 16 cycles so the OTA's bias is settled when the preset lets go.
+     - wake (vref_peak_v at most 1.26 V, a project row)
+     - met, extracted core
+   * - D6
+     - The switch across Rf opened for one cycle between KICK and FC; at slow_cold VBG jumped 269 mV.
+     - medium
+     - FC rises on KICK's last cycle; the switch is driven by FC or PD or KICK, so it stays closed from KICK's first cycle to FC's last.
+     - wake (fc_start_us before kick_end_us)
+     - met
+   * - D7
+     - rppd adds about 1.27 um a bend, so R1 folded three times against a straight R3 moves R1/R3 by 0.8 %, about 10 ppm/°C.
+     - high
+     - R1 to R5 and Rinj from one straight rppd unit (w = 1 um, l = 8.87 um) in series, the schematic written with the units that the layout draws (ip/resistor_units.py).
+     - tc, core_tc (core_tc_ppm), lvs
+     - met, extracted core
+   * - D8
+     - PD falling while VDD still ramps raises READY at 7.5 us with VREF at 82 mV.
+     - high
+     - The pins table requires PD high or RST_N low until VDD reaches 3.0 V; a READY that follows the start-up's dead detector is a mode beyond the specification.
+     - powerup, powerup_order (recorded)
+     - met for the pins table's order

@@ -1,5 +1,3 @@
-* descurve_bias — beta-multiplier current reference (rppd-degenerated NMOS) with bias and cascode lines
-* Budget: 3.0 uA at tt (core 2 x 0.55, VBN 1.1, VBP, VCN and VCP 0.27 each), 4.3 uA at fast_hot; PD: 0.7 nA at fast_hot
 .subckt descurve_bias VDD VSS PD_HV PDB_HV SU VBP VBN VCP VCN
 
 * core: PMOS 1:1, NMOS 1:4 in weak inversion, I = dVgs/R, so the OTA's gm holds over temperature
@@ -43,4 +41,14 @@ XMP8 VCP PDB_HV VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMN10 SU PD_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMN11 VBN PD_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMN12 VCN PD_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
+* WIRE LOADS
+Cw_su     SU VSS 10f               $ 80 um to the start-up
+Cw_vbp    VBP VSS 10f              $ 80 um to the core's edge
+Cw_vbn    VBN VSS 10f
+Cw_vcp    VCP VSS 10f
+Cw_vcn    VCN VSS 10f
+Cw_gate   core_pmos_gate VSS 3f    $ 20 um inside the cell
+Cw_degen  degeneration VSS 3f
+Cw_foot   cascode_foot VSS 3f
+Cw_head   cascode_head VSS 3f
 .ends descurve_bias

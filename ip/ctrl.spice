@@ -1,6 +1,3 @@
-* descurve_ctrl — level shifters VDDD to VDD, VBG pull-down, fast-charge switch across Rf.
-* Ports: VDD VDDD VSS PD KICK FC VBG VREF PD_HV PDB_HV KICK_HV
-* Budget: 0 static (leakage: VDD under 3 nA, VDDD under 60 nA at fast_hot); FC switch injection under 0.5 mV on 7 pF at VREF.
 .subckt descurve_ctrl VDD VDDD VSS PD KICK FC VBG VREF PD_HV PDB_HV KICK_HV
 
 * VDDD side: complements for the shifters, fc_or_pd = FC or PD or KICK
@@ -47,4 +44,19 @@ XM21 VREF fc_hv VBG VSS sg13_hv_nmos w=0.35u l=0.45u
 * VBG pull-down: long so its off-state leakage at 125 C stays in the pA
 XM22 VBG PD_HV VSS VSS sg13_hv_nmos w=0.5u l=2u
 
+* WIRE LOADS
+Cw_pd_hv  PD_HV VSS 20f            $ 160 um to the bias, start-up and core
+Cw_pdb_hv PDB_HV VSS 20f
+Cw_kick   KICK_HV VSS 10f          $ 80 um to the start-up
+Cw_fc_hv  fc_hv VSS 3f             $ 20 um to the switch beside the core
+Cw_pd_l   pd_latch VSS 2f          $ 15 um inside each shifter
+Cw_pd_lb  pd_latch_inverted VSS 2f
+Cw_ki_l   kick_latch VSS 2f
+Cw_ki_lb  kick_latch_inverted VSS 2f
+Cw_fc_l   fc_latch VSS 2f
+Cw_fc_lb  fc_latch_inverted VSS 2f
+Cw_pd_in  pd_inverted VSS 2f       $ VDDD side
+Cw_ki_in  kick_inverted VSS 2f
+Cw_or     fc_or_pd VSS 2f
+Cw_or_in  fc_or_pd_inverted VSS 2f
 .ends descurve_ctrl

@@ -1,6 +1,3 @@
-* descurve — simulation top: the analog macro with the wake-up sequencer co-simulated in d_cosim.
-* Ports: VDD VDDD VSS PD CLK RST_N VREF READY
-* Budget: VDD as descurve_analog (<= 25 uA); VDDD only the six interface cells (the sequencer is a model).
 .include sg13g2_stdcell.spice
 .include ip/analog.spice
 .subckt descurve VDD VDDD VSS PD CLK RST_N VREF READY

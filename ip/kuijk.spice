@@ -1,5 +1,4 @@
-* descurve_kuijk: Kuijk core with pass device, curvature injection resistor and VREF filter
-* budget 9-10 uA at tt (MP), core branches 2 x 4.7 uA
+.include ip/resistor_units.spice
 
 * One 16-device unit tile of the emitter array. Self-heating is off (selft=0) because the thermal
 * node stalls the solver at zero current and when cold, and at 0.3 uA a device the rise is under 1 mK.
@@ -35,15 +34,16 @@ XMPT  IMP  VG VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 XMSN  ISNS VG VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
 
 * curvature injection: I_NL is sunk from INL, so VBG rises by I_NL*Rinj
-XRINJ VBG INL VSS rppd w=1u l=7.5u
+XRINJ VBG INL VSS descurve_rinj
 
-* core, R1 = R2, R4 = R5 in equal width for ratio tracking
-XR1   INL VA VSS rppd w=1u l=460u
-XR2   INL VB VSS rppd w=1u l=460u
-* wide R3 keeps its mismatch share under 1 mV
-XR3   VB  C2 VSS rppd w=2u l=109.1u
-XR4   VA  VSS VSS rppd w=1u l=3151u
-XR5   VB  VSS VSS rppd w=1u l=3151u
+* core resistors from one 2.03 kohm unit (ip/resistor_units.py)
+* R1/R3 = 59/7 sets the PTAT gain, R1/R4 = 59/404 the level
+XR1   INL VA VSS descurve_r12
+XR2   INL VB VSS descurve_r12
+XR3   VB  C2 VSS descurve_r3
+XR4   VA  VSS VSS descurve_r45
+XR5   VB  VSS VSS descurve_r45
+
 * Q1 one tile, Q2 eight tiles: 8:1 in emitter area
 XQ1   VA VSS VSS descurve_npn_tile
 XQ2A  C2 VSS VSS descurve_npn_tile
@@ -57,6 +57,7 @@ XQ2H  C2 VSS VSS descurve_npn_tile
 
 * output filter; the fast-charge switch across Rf is in descurve_ctrl
 * rhigh carries no DC current here, so its TC does not reach VREF
-XRF   VBG VREF VSS rhigh w=0.5u l=370u
+* folded in ten 36.4u segments, 1.09 Mohm
+XRF   VBG VREF VSS rhigh w=0.5u l=36.4u b=9
 XCF   VREF VSS cap_cmim w=40u l=40u
 .ends descurve_kuijk

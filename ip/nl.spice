@@ -1,5 +1,3 @@
-* descurve_nl: piecewise curvature generator, sinks G*(k*I_PTAT - I_CTAT) from INL above Tc
-* budget 2.5 uA from VDD at tt (the IMP current is the core's)
 .subckt descurve_nl VDD VSS IMP INL PD_HV PDB_HV
 * I_PTAT input, eight units; long L for mirror accuracy, IMP about 1 V
 XMI1 IMP IMP VSS VSS sg13_hv_nmos w=1u l=20u ng=1
@@ -36,7 +34,8 @@ XQ4  vbe vbe VSS VSS npn13G2 Nx=1 selft=0
 XF1  follow follow vbe VSS sg13_hv_nmos w=4u l=2u ng=1
 XF2  ctat follow force VSS sg13_hv_nmos w=4u l=2u ng=1
 * Rctat, sets Tc: 1 % longer moves Tc about -2 K
-XRC  force VSS VSS rppd w=1u l=3940u
+* folded in 80 segments of 48u, 3940u in all with the bends
+XRC  force VSS VSS rppd w=1u l=48u b=79
 
 * I_CTAT mirror
 XPC  ctat ctat VDD VDD sg13_hv_pmos w=2u l=10u ng=1
@@ -53,19 +52,14 @@ XKC  compare follow kdrain VSS sg13_hv_nmos w=4u l=1u ng=1
 XPX  compare compare VDD VDD sg13_hv_pmos w=2u l=10u ng=1
 XPY  sink compare VDD VDD sg13_hv_pmos w=2u l=10u ng=1
 
-* output mirror 3:9, G = 3; sets the slope, self-loop gain G*k/4
+* output mirror 2:5, G = 2.5; sets the slope, self-loop gain G*k/4
 XMY1 sink sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMY2 sink sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMY3 sink sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMO1 INL sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMO2 INL sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMO3 INL sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMO4 INL sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMO5 INL sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMO6 INL sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMO7 INL sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMO8 INL sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMO9 INL sink VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 
 * power-down: each node to its off rail
 XS1  IMP PD_HV VSS VSS sg13_hv_nmos w=1u l=1u ng=1

@@ -1,5 +1,3 @@
-* descurve_ota — folded-cascode OTA, large PMOS input pair, dominant-pole capacitor from OUT to VDD
-* Budget: 1.6 uA at tt (tail 1.1, two cascode legs 0.27), 2.4 uA at fast_hot; offset sigma 0.41 mV; PD: 3 nA at fast_hot
 .subckt descurve_ota VDD VSS INP INN OUT VBP VBN VCP VCN PD_HV PDB_HV
 
 * tail: four VBP units, 1.1 uA at tt
@@ -29,4 +27,7 @@ XM12 OUT PDB_HV VDD VDD sg13_hv_pmos w=1u l=0.5u
 XM13 mirror PDB_HV VDD VDD sg13_hv_pmos w=1u l=0.5u
 XM14 fold_plus PD_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
 XM15 fold_minus PD_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
+* the load nodes too: with OUT, the mirror and VCP at VDD they are held by off devices alone
+XM16 load_plus PDB_HV VDD VDD sg13_hv_pmos w=1u l=0.5u
+XM17 load_minus PDB_HV VDD VDD sg13_hv_pmos w=1u l=0.5u
 .ends descurve_ota

@@ -1,6 +1,3 @@
-* descurve_startup: PD-gated injection into the bias cell and the core, released on the core current
-* budget 0.5 uA once started (sense copy 0.3 uA, pull-up 0.2 uA); 20 uA replica only during KICK
-
 .subckt descurve_startup VDD VSS PD_HV PDB_HV KICK_HV ISNS SU VG
 * DEAD DETECTOR
 * ISNS is 1/32 of MP. Release at about 5 uA of MP current: above twice the shunt-only current
@@ -43,9 +40,22 @@ XMR6   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 XMR7   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 XMR8   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 * about 20 uA at tt, (VDD - VSG)/R; only during KICK
-XRREP  PRESET RSW VSS rhigh w=0.5u l=38u
+* rppd like the core's resistors, so the preset current follows the core's across corners
+XRREP  PRESET RSW VSS rppd w=0.5u l=21.75u b=9
 XMRSW  RSW KICK_HV VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
 * transmission gate from the replica to VG
 XMTN   VG KICK_HV PRESET VSS sg13_hv_nmos w=2u l=0.5u ng=1
 XMTP   VG KICKB   PRESET VDD sg13_hv_pmos w=2u l=0.5u ng=1
+* WIRE LOADS
+Cw_vg     VG VSS 10f               $ 80 um to the core's edge
+Cw_isns   ISNS VSS 10f
+Cw_dead   DEAD VSS 3f              $ 20 um inside the cell
+Cw_biasok BIASOK VSS 3f
+Cw_alive  ALIVE VSS 3f
+Cw_kickb  KICKB VSS 3f
+Cw_preset PRESET VSS 5f            $ 40 um over the replica row
+Cw_rsw    RSW VSS 3f
+Cw_pu1    PU1 VSS 1f               $ 8 um in the series stack
+Cw_pu2    PU2 VSS 1f
+Cw_pu3    PU3 VSS 1f
 .ends descurve_startup

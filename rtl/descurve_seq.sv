@@ -1,6 +1,6 @@
-// Wake-up sequencer of descurve: after PD falls, KICK, a one-cycle gap, FC, a settling count, then READY.
+// Wake-up sequencer of descurve: after PD falls, KICK, FC from KICK's last cycle, a settling count, then READY.
 module descurve_seq #(
-    parameter int N_KICK = 12,
+    parameter int N_KICK = 16,   // 1.6 us: the OTA's bias lines settle before the VG preset lets go
     parameter int N_FC = 52,
     parameter int N_SETTLE = 8
 ) (
@@ -25,7 +25,6 @@ module descurve_seq #(
   typedef enum logic [2:0] {
     IDLE,
     KICKING,
-    GAP,
     CHARGING,
     SETTLING,
     DONE
@@ -71,19 +70,18 @@ module descurve_seq #(
             KICK <= 1'b1;
           end
         end
+        // FC rises on KICK's last cycle, so the switch across Rf stays closed from KICK to FC's end
         KICKING: begin
+          if (count <= WIDTH'(1)) begin
+            FC <= 1'b1;
+          end
           if (count == '0) begin
-            state <= GAP;
+            state <= CHARGING;
+            count <= FC_LAST;
             KICK <= 1'b0;
           end else begin
             count <= count - 1'b1;
           end
-        end
-        // one clock with both low: the level shifters' skew (about 1 ns) cannot overlap KICK_HV and fc_hv
-        GAP: begin
-          state <= CHARGING;
-          count <= FC_LAST;
-          FC <= 1'b1;
         end
         CHARGING: begin
           if (count == '0) begin

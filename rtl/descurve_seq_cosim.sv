@@ -1,6 +1,6 @@
 // One-vector wrapper of descurve_seq for d_cosim, whose port order vlnggen does not keep.
 module descurve_seq_cosim #(
-    parameter int N_KICK = 12,
+    parameter int N_KICK = 16,
     parameter int N_FC = 52,
     parameter int N_SETTLE = 8
 ) (

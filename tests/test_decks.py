@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 import tempfile
@@ -15,33 +14,26 @@ TC = dict(vref_room=1.2, tilt=0, curve=0, sink_room=408e-9, sink_slope=4e-9)
 ANALOG = dict(vref_room=1.2, pd_vref=3e-3, sleep_load=33e6, active_load=330e3, psrr_gain=0, psrr_pole=1e12,
               vbp_rail=5e-3, vbn_rail=3e-3, vcp_rail=8e-3, vcn_rail=2e-3, vg_rail=12e-3, start_vdd=2.5)
 WAKE = dict(wake=5e-6, kick_start=0.5e-6, kick_end=1.5e-6, fc_start=1.5e-6, fc_end=4e-6, ready_falls=0,
-            vref_final=1.21, settle=0.4e-6, bump_early=1e-3, bump_late=-3e-3, vbg_bump=40e-3, vbg_late=80e-3,
+            vref_final=1.21, settle=0.4e-6, vref_bump=0, bump_early=1e-3, bump_late=-3e-3, vbg_bump=40e-3, vbg_late=80e-3,
             load=300e3)
 
 
 class Run:
     """One bench deck run on a stand-in: its printed figures (`name = number`) and meas results."""
 
-    def __init__(self, bench, standin, params, kit=False):
+    def __init__(self, bench, standin, params):
         lines = (ROOT / "bench" / f"{bench}.spice").read_text().splitlines()
         deck = [lines[0], ".param vdd=3.3 vddd=1.2", ".temp 27"]
         deck += [f".param {name}={value!r}" for name, value in params.items()]
-        init = ""
-        environment = dict(os.environ)
-        if kit:
-            tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
-            deck.append(f".lib {tech}/models/cornerRES.lib res_typ")
-            init = (tech / ".spiceinit").read_text()
-            environment["PDK"] = "ihp-sg13g2"
         design = [line for line in lines[1:] if line.lower().startswith(".include ip/")]
         if not design:
             raise AssertionError(f"bench/{bench}.spice includes nothing from ip/")
         deck.append(f".include {CASES / standin}.spice")
         deck += [line for line in lines[1:] if line not in design]
         with tempfile.TemporaryDirectory() as folder:
-            (Path(folder) / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+            (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
             (Path(folder) / "deck.spice").write_text("\n".join(deck) + "\n")
-            run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
+            run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder,
                                  capture_output=True, text=True, timeout=120)
         if run.returncode != 0:
             raise AssertionError(f"ngspice on {bench} failed:\n{run.stderr[-2000:]}")
@@ -74,7 +66,7 @@ class DeckTest(unittest.TestCase):
 
 class Tc(DeckTest):
     def run_tc(self, **params):
-        return Run("tc", "standin_tc", dict(TC, **params), kit=True)
+        return Run("tc", "standin_tc", dict(TC, **params))
 
     def test_bow_up(self):
         run = self.run_tc(curve=2e-3)
@@ -125,13 +117,13 @@ class TcNonl(DeckTest):
     def test_known_curves(self):
         for tilt, curve in ((0, 2e-3), (0, -2e-3), (10e-6, 0), (-10e-6, 0)):
             with self.subTest(tilt=tilt, curve=curve):
-                run = Run("tc_nonl", "standin_blocks", dict(vref_room=1.2, tilt=tilt, curve=curve))
+                run = Run("tc_nonl", "standin_tc", dict(TC, tilt=tilt, curve=curve))
                 tc_ppm, bow_mv = box(known_vref(1.2, tilt, curve))
                 self.assertClose(run.figures["tc_ppm"], tc_ppm, 1e-4)
                 self.assertClose(run.figures["bow_mv"], bow_mv, 1e-4)
 
     def test_dead_core_prints_nothing(self):
-        run = Run("tc_nonl", "standin_blocks", dict(vref_room=0.5, tilt=0, curve=0))
+        run = Run("tc_nonl", "standin_tc", dict(TC, vref_room=0.5))
         self.assertAlmostEqual(run.measures["vmin"], 0.5, delta=1e-6)
         self.assertNothingPrinted(run, ["tc_ppm", "bow_mv"])
 
@@ -155,6 +147,15 @@ class Wake(DeckTest):
         self.assertAlmostEqual(figures["fc_error_mv"], 1210 * math.exp(-4 / 0.4), delta=0.002)
         # the 40 mV VBG bump before READY counts, the 80 mV one after READY does not
         self.assertAlmostEqual(figures["vbg_peak_v"], 1.21 * (1 - math.exp(-4 / 0.4)) + 0.04, delta=2e-4)
+
+    def test_vref_peak_before_ready_only(self):
+        # a 50 mV bump at 5 us counts; the 100 mV one at 20 us comes after READY and does not
+        run = self.run_wake(vref_bump=0.05, bump_late=0.1)
+        vref_5us = 1.21 * (1 - math.exp(-3 / 0.4))
+        self.assertAlmostEqual(run.figures["vref_peak_v"], vref_5us + 0.05, delta=2e-4)
+        # with no bump the peak is VREF at READY, below the final value
+        run = self.run_wake(bump_late=0.1)
+        self.assertAlmostEqual(run.figures["vref_peak_v"], 1.21 * (1 - math.exp(-5 / 0.4)), delta=2e-4)
 
     def test_larger_excursion_after_ready_in_both_orders(self):
         for early, late in ((1e-3, -3e-3), (-3e-3, 1e-3)):

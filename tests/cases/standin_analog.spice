@@ -4,6 +4,11 @@
 * VDD carries active_load with PD low and sleep_load with PD high; with PD high VBP, VCP and VG sit
 * vbp_rail, vcp_rail and vg_rail below VDD, VBN and VCN vbn_rail and vcn_rail above VSS.
 .subckt descurve_analog VDD VDDD VSS PD KICK FC VREF
+Xopen VDD VDDD VSS PD KICK FC VREF VG standin_open
+.ends descurve_analog
+
+* the bench reads the bias lines inside Xopen and VG beside it, as in ip/analog.spice
+.subckt standin_open VDD VDDD VSS PD KICK FC VREF VG
 * 0 active, 1 powered down
 Bsleep sleep VSS V = v(PD)/v(VDDD)
 
@@ -28,4 +33,4 @@ Bvbn VBN VSS V = 0.8*(1 - v(sleep)) + {vbn_rail}*v(sleep)
 Bvcp VCP VSS V = v(VDD) - 0.8*(1 - v(sleep)) - {vcp_rail}*v(sleep)
 Bvcn VCN VSS V = 0.8*(1 - v(sleep)) + {vcn_rail}*v(sleep)
 Bvg  VG  VSS V = v(VDD) - 1.0*(1 - v(sleep)) - {vg_rail}*v(sleep)
-.ends descurve_analog
+.ends standin_open

@@ -2,7 +2,7 @@
 * timer; READY, kick and fc switch where the timer passes the level of their time after PD falls.
 * Params: wake, kick_start, kick_end, fc_start, fc_end (s after PD falls); ready_falls (0: READY
 * rises at wake; 1: READY starts high and falls there); vref_final (V); settle (s, time constant of
-* VREF and VBG from PD falling); bump_early, bump_late (V on VREF at 12 us and 20 us); vbg_bump,
+* VREF and VBG from PD falling); vref_bump, bump_early, bump_late (V on VREF at 5, 12 and 20 us); vbg_bump,
 * vbg_late (V on VBG at 6 us and 15 us); load (ohm on VDD with PD low).
 .subckt descurve VDD VDDD VSS PD CLK RST_N VREF READY
 XANALOG VDD VDDD VSS PD kick fc VREF descurve_analog
@@ -22,10 +22,15 @@ Bload VDD VSS I = v(VDD)/{load}*(1 - v(PD)/v(VDDD))
 .ends descurve
 
 .subckt descurve_analog VDD VDDD VSS PD KICK FC VREF
+Xopen VDD VDDD VSS PD KICK FC VREF standin_open
+.ends descurve_analog
+
+* the bench reads VBG inside Xopen, as in ip/analog.spice
+.subckt standin_open VDD VDDD VSS PD KICK FC VREF
 * settling: 0 under PD, to 1 from PD falling
 Bstart start VSS V = 1 - v(PD)/v(VDDD)
 Rsettle start settled 10k
 Csettle settled VSS {settle/10k}
-Bvref VREF VSS V = {vref_final}*v(settled) + {bump_early}*exp(-((time - 12u)/1u)^2) + {bump_late}*exp(-((time - 20u)/1u)^2)
+Bvref VREF VSS V = {vref_final}*v(settled) + {vref_bump}*exp(-((time - 5u)/0.2u)^2) + {bump_early}*exp(-((time - 12u)/1u)^2) + {bump_late}*exp(-((time - 20u)/1u)^2)
 Bvbg  VBG  VSS V = {vref_final}*v(settled) + {vbg_bump}*exp(-((time - 6u)/0.2u)^2) + {vbg_late}*exp(-((time - 15u)/0.2u)^2)
-.ends descurve_analog
+.ends standin_open

@@ -1,0 +1,11 @@
+# PNG of a GDS: klayout -zz -r layout/picture.py -rd gds=IN.gds -rd png=OUT.png
+import os
+
+import klayout.lay as lay
+
+view = lay.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1400, 600)

@@ -1,0 +1,113 @@
+# Design failures
+
+Each failure met in design, with its cause and the fix. Figures are from schematic runs at the
+corner named unless the entry says otherwise.
+
+## VREF 7-20 mV high at READY (wake, tt)
+READY rose at 6.7 us with VREF 1.206 V against a final 1.199 V (ready_error_mv 7.3).
+- Cause: VBG was not settled when FC fell, and VREF then held the error behind Rf with a time
+  constant of about 8 us. The loop had only 50 kHz of unity gain (14 pF on VG), and at FC rising
+  the empty VREF capacitance was dumped onto VBG, so the OTA wound up and VBG overshot by up to
+  96 mV.
+- Fix: the compensation capacitor went from 14 pF to 3.5 pF (loop unity gain 190 kHz, phase
+  margin 65 degrees with FC high); the fast-charge switch is also closed during KICK
+  (fc_hv = FC or PD or KICK), so the preset MP current charges VBG and VREF together before the
+  loop takes over; KICK went from 8 to 12 cycles; the replica resistor that sets the preset current
+  went from 34 um to 38 um, since it gave 12 % too much current. ready_error_mv was then 0.13 at tt.
+
+## VREF 2.7 mV off at READY at the cold corner (wake, slow_cold)
+With 40 fast-charge cycles the tt run met every wake row, but slow_cold gave ready_error_mv 2.73
+and the power-up and re-wake runs 3.1 and 3.2 mV.
+- Cause: at slow_cold the loop settles VBG more slowly (lower OTA bias, larger wcs resistors and
+  capacitors), so VBG was still about 2 mV from its final value when FC fell, and VREF then crept
+  to it through Rf after READY.
+- Fix: N_FC went from 40 to 52 cycles, sized at the slowest corner. The wake runs
+  (`make wake`, schematic) now give ready_error_mv 0.19 at tt, 0.82 at slow_cold and 0.13 at
+  fast_hot, with wake_us 7.53 at every corner.
+
+## Timestep too small at PD falling (wake, tt)
+ngspice stopped 2.4 ns after PD fell, on the Q1 tile, once the switch was closed during KICK.
+- Cause: numerical; the collector current of the Q1 devices is near zero there and the default
+  abstol of 1 pA is coarse against it.
+- Fix: abstol=1e-13 in the sign-off options. No device changed.
+
+## Dead bias cell under a running core (tc and loop, slow_cold)
+The temperature sweep at slow_cold fell to VREF 0.75 V at -35 C, and the loop bench's operating
+point did not converge.
+- Cause: the start-up released on the core current alone. A state with the core partly running
+  and the bias cell at zero current passed that test, and the OTA, with no tail current, then held
+  nothing.
+- Fix: the dead detector's NMOS is in series with one driven by SU, the bias cell's NMOS gate
+  line, so either dead block keeps the injection on.
+
+## Floating pull-up stack in power-down (float, tt)
+float_mv read 1655 mV: the three nodes inside the start-up's series pull-up moved with the shunt.
+- Cause: all four series PMOS were gated by PD_HV, so in PD the inner nodes had no DC path.
+- Fix: only the device at DEAD is switched; the other three have their gates at VSS, so the inner
+  nodes sit at VDD in PD. float_mv is 7.3 mV at tt.
+
+## KICK_HV and fc_hv overlapped by 1.1 ns (ls_tran, every corner)
+- Cause: KICK falling and FC rising on one clock edge, with the KICK level shifter slower to fall.
+- Fix: the sequencer holds one clock cycle with both low between KICK and FC.
+
+## OTA dead for 4 us after the kick (whole-circuit wake, tt)
+- Cause: the OTA's tail started before its folding sinks, so the folding nodes sat at a rail.
+- Fix: the bias cell derives VBP from VBN, so the tail cannot run before the sinks.
+
+## I_NL of 1.4 uA for 1.3 us out of power-down (nl, tt)
+- Cause: the k*I_PTAT sink came up before the VBE replica loop.
+- Fix: a cascode on that sink, biased from the replica's follower node, so no difference current
+  flows until the replica is up.
+
+## VREF 1.2025 V and 16.6 ppm/°C with the first unit ratio (tc, tt)
+The resistors went to one rppd unit (w=1u, straight) so that layout bends cancel in every ratio. With
+R1/R3 = 59/7 and R1/R4 = 59/404, chosen to match the old R1/R3 and R1/R4, VREF rose 3.6 mV and the
+TC went from 5.8 to 16.6 ppm/°C.
+- Cause: Rinj carries both branch currents, so the core's PTAT gain is (R1 + 2 Rinj)/R3 and its
+  level 1 + (R1 + 2 Rinj)/R4, not R1/R3 and R1/R4; 61/7 was 0.45 % above the old 8.675.
+- Fix: 50/6 units with Rinj one unit (52/6 = 8.667), R4 = R5 = 337 units from a sweep of the count,
+  and the curvature mirror from 3:9 to 2:5, since Rinj rose from 2.0 to 2.36 kohm. tc_ppm 5.46 at tt.
+
+## VREF peak 1.44 V before READY (wake, fast_hot)
+- Cause: the VG preset copies MP at a current of (VDD - VSG)/R with R in rhigh. At fast_hot rhigh's
+  bcs value and its negative TC, with VDD at 3.6 V, gave 1.5 times the tt current against 1.2 times
+  for the core, and the Kuijk core's R1 term turns the excess into VBG.
+- Fix: the replica resistor is rppd like the core's, so the preset follows the core's current.
+  vref_peak_v 1.197 V at fast_hot, 1.216 V at tt, 1.211 V at slow_cold (schematic).
+
+## N+ 23 um from a substrate tie (layout/rules.py, LU.b)
+- Cause: the curvature generator's 20 um long NMOS had their only tie rail on the left, so the far
+  end of each source and drain lay 23 um from it. The kit's deck passes this, since it asks only
+  that part of each area lies within 20 um.
+- Fix: a second ptap1 rail right of the routing bundle, about 9 um from the far ends.
+
+## Extracted runs three to eight times slower than the schematic (every bench)
+The start-up bench took 4 min 11 s on the extracted core against 30 s on the first cut's schematic,
+and 6 us of the wake took 337 s.
+- Cause: Magic's netlist carries no instance parameters, so the 200 npn13G2 (52 of them dummies at
+  zero current) ran with self-heating on; Sparse factored the matrix four times slower than KLU; and
+  Magic writes each of the 805 resistor bodies as a node that only capacitors touch, which doubled
+  the matrix and held 4480 of its 7909 capacitors.
+- Fix: layout/sim_netlist.py puts the schematic's selft=0 on every npn13G2, leaves out the 80
+  dummies (every terminal on one net), and removes the body nodes by the star-mesh transform, which
+  keeps every other net's behaviour exactly (4569 capacitors, 2727 of 4315 fF, remain between real
+  nets). signoff reads the result as the project's own extraction, and the options select KLU. The
+  start-up took 87 s and the 6 us of wake 213 s; the wake's VREF peak was the same to 0.1 mV.
+- The body nodes also made float_mv read 3300 mV on the extracted core, since nothing but capacitors
+  and signoff's 1e15 ohm shunt holds them; with them removed it reads 7.3 mV at tt.
+
+## VREF peak 1.262 V before READY on the extracted core (wake, tt)
+The schematic peaked at 1.203 V, the extracted core at 1.262 V, 3.6 us after PD fell.
+- Cause: KICK let go of VG after 1.2 us, while VBP was still settling from above VDD and the OTA's
+  tail carried almost nothing; the OTA then took over from a wound-up state and pulled VG down. The
+  extracted core's parasitics delay the tail by a little, enough to double the step.
+- Fix: N_KICK from 12 to 16 cycles, so the bias lines are settled when the preset is released.
+  The peak is 1.227 V (extracted, tt) and READY rises 0.4 us later.
+
+## Load nodes of the OTA 999 mV off in power-down (float, slow_cold, extracted)
+- Cause: in PD the load mirror's gates, the cascodes' VCP and OUT all sit at VDD, so the nodes
+  between the load mirror and the cascodes (load_plus, load_minus) were held only by off PMOS. At
+  ss and -40 °C that leakage is below the bench's 3 fA, and the extracted devices' smaller junctions
+  left nothing else.
+- Fix: PMOS pull-ups XM16 and XM17 on both nodes, gated by PDB_HV like XM12 and XM13. float_mv is
+  275 mV at slow_cold (cascode_head, held by its diode) and 7.3 mV at tt, extracted.
