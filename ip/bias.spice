@@ -41,6 +41,7 @@ XMP8 VCP PDB_HV VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMN10 SU PD_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMN11 VBN PD_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMN12 VCN PD_HV VSS VSS sg13_hv_nmos w=1u l=0.5u
+
 * WIRE LOADS
 Cw_su     SU VSS 10f               $ 80 um to the start-up
 Cw_vbp    VBP VSS 10f              $ 80 um to the core's edge

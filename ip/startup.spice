@@ -46,6 +46,7 @@ XMRSW  RSW KICK_HV VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
 * transmission gate from the replica to VG
 XMTN   VG KICK_HV PRESET VSS sg13_hv_nmos w=2u l=0.5u ng=1
 XMTP   VG KICKB   PRESET VDD sg13_hv_pmos w=2u l=0.5u ng=1
+
 * WIRE LOADS
 Cw_vg     VG VSS 10f               $ 80 um to the core's edge
 Cw_isns   ISNS VSS 10f

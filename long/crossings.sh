@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Each block's shortest bench and the whole-circuit rows at the six crossing corners of long/crossings.toml.
-set -euo pipefail
+set -uo pipefail
 cd "$(dirname "$0")/.."
 out=build/crossings
 mkdir -p $out
