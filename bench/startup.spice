@@ -18,8 +18,9 @@ Cload VREF 0 2p
 
 .control
   save VREF
-  * steps up to 1 us on the slow ramp; the truncation-error control sets them
-  tran 20n 100u 0 1u
+  * steps up to 200 ns on the slow ramp; the truncation-error control sets them (1 us loses the
+  * fast_cold start-up with FC high to a timestep too small)
+  tran 20n 100u 0 200n
   meas tran vref_end find v(VREF) at=100u
   let vref_v = vref_end
   print vref_v

@@ -111,3 +111,9 @@ The schematic peaked at 1.203 V, the extracted core at 1.262 V, 3.6 us after PD 
   left nothing else.
 - Fix: PMOS pull-ups XM16 and XM17 on both nodes, gated by PDB_HV like XM12 and XM13. float_mv is
   275 mV at slow_cold (cascode_head, held by its diode) and 7.3 mV at tt, extracted.
+
+## Start-up with FC high lost to a timestep too small (startup, fast_cold crossing)
+- Cause: the start-up bench's maximum step had gone from 20 ns to 1 us to save time on the slow
+  ramp, and at ff, bcs, 3.6 V and -40 °C with FC high the step collapsed at 13.5 us on the OTA's
+  fold_minus node.
+- Fix: a maximum step of 200 ns, which runs that case (VREF 1.198 V) and every corner.
