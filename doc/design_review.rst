@@ -147,8 +147,8 @@ gives the figures. No limit of the specification was eased.
      - At fast_hot the MP replica preset lifted VREF to 1.45 V before READY, past what a regulator on the 1.32 V core rail may follow.
      - high
      - The preset's replica resistor is rppd like the core's, so the preset follows the core's current; KICK lasts 16 cycles so the OTA's bias is settled when the preset lets go.
-     - wake (vref_peak_v at most 1.26 V, a project row)
-     - met, extracted core
+     - wake (vref_peak_v at most 1.26 V, a project row); make crossings
+     - met at the three corners, extracted core; missed at the 3.6 V cold crossings (1.42 V), listed in signoff/pending
    * - D6
      - The switch across Rf opened for one cycle between KICK and FC; at slow_cold VBG jumped 269 mV.
      - medium

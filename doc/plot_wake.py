@@ -33,7 +33,7 @@ def main(source, target):
         logic.text(time[-1] * 1.01, offset * 1.5 + 0.3, name, fontsize=8)
     logic.set_yticks([])
     logic.set_xlabel("time (us)")
-    figure.suptitle("descurve wake-up at tt (schematic, bench wake)", fontsize=10)
+    figure.suptitle("descurve wake-up at tt (extracted core, bench wake)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=110)
 

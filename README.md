@@ -55,9 +55,9 @@ to Metal4 (the figure Magic extracts for the core's channel), 20 um for a node i
 
 ## Results
 
-Every figure is from `signoff run signoff/descurve.toml` (and signoff/core.toml for core_tc_ppm) as
-CI runs it, on the extracted core with the other blocks as schematics with wire loads, unless the
-row says otherwise. Corners: tt (3.3 V, 27 °C), slow_cold (ss, wcs passives and bipolars, 3.0 V,
+Every figure is from `signoff run signoff/descurve.toml` (and signoff/core.toml for core_tc_ppm) in
+one whole CI run (`bash .ci/run` on a clean clone, 37 minutes on 8 cores), on the extracted core with
+the other blocks as schematics with wire loads, unless the row says otherwise. Corners: tt (3.3 V, 27 °C), slow_cold (ss, wcs passives and bipolars, 3.0 V,
 -40 °C), fast_hot (ff, bcs, 3.6 V, 125 °C). The worst corner is named.
 
 | row | limit | figure | where | source | run |
@@ -67,13 +67,13 @@ row says otherwise. Corners: tt (3.3 V, 27 °C), slow_cold (ss, wcs passives and
 | tc_ppm | at most 60 ppm/°C | 22.6 | slow_cold | extracted core | signoff run |
 | tc_typ_ppm (stretch) | at most 15 ppm/°C | 5.46 | tt | extracted core | signoff run |
 | core_tc_ppm | at most 60 ppm/°C | 22.6 | slow_cold | extracted core, the one listed cell | signoff run signoff/core.toml |
-| vref_sigma_mv | at most 12 mV | 7.78 | tt, 40 samples | extracted core | signoff run |
+| vref_sigma_mv | at most 12 mV | 10.9 | tt, 40 samples | extracted core | signoff run |
 | wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff run |
-| ready_error_mv | at most 2 mV | 0.78 | slow_cold | extracted core | signoff run |
+| ready_error_mv | at most 2 mV | 0.75 | slow_cold | extracted core | signoff run |
 | idd_active_ua | at most 30 uA | 19.4 | tt | extracted core | signoff run |
 | idd_pd_na | at most 100 nA | 7.67 | fast_hot, 125 °C | extracted core | signoff run |
 | pd_vref_mv | at most 5 mV | 0.006 | fast_hot, 125 °C | extracted core | signoff run |
-| psrr_db | at least 45 dB | 68.8 | fast_hot | extracted core | signoff run |
+| psrr_db | at least 45 dB | 68.9 | fast_hot | extracted core | signoff run |
 | pm_deg | at least 45° | 64.4 | slow_cold, FC high | extracted core | signoff run |
 | startup_vref_v | 1.176-1.224 V | 1.1965-1.2056 V | fast_hot, slow_cold | extracted core | signoff run |
 | model_err_mv | at most 1 mV | not built | | | |
@@ -96,13 +96,13 @@ The curvature correction and the project's own rows:
 | inl_room_na, I_NL at 25 °C | at most 20 nA | 0.004 | fast_hot | extracted core | signoff run |
 | nl_loop_gain | at most 0.2 | 0.149 | fast_hot | nl schematic alone (block bench) | signoff run |
 | flat_point_v, unshunted core | 1.03-1.07 V | 1.042 | tt | npn13G2 tiles, schematic (block bench) | signoff run |
-| vref_peak_v, VREF from PD falling to READY | at most 1.26 V | 1.226 | tt | extracted core | signoff run |
-| startup_mc_v, 40 mismatch samples | 1.0-1.4 V | 1.183-1.217 | tt | extracted core | signoff run |
+| vref_peak_v, VREF from PD falling to READY | at most 1.26 V | 1.227 | tt | extracted core | signoff run |
+| startup_mc_v, 40 mismatch samples | 1.0-1.4 V | 1.177-1.236 | tt | extracted core | signoff run |
 | startup_fc_v, FC high, KICK low | 1.176-1.224 V | 1.2059 | slow_cold | extracted core | signoff run |
 | powerup_wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff run |
 | powerup_ready_error_mv | at most 2 mV | 0.78 | slow_cold | extracted core | signoff run |
 | rewake_wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff run |
-| rewake_ready_error_mv | at most 2 mV | 0.75 | slow_cold | extracted core | signoff run |
+| rewake_ready_error_mv | at most 2 mV | 0.76 | slow_cold | extracted core | signoff run |
 | float_mv | at most 500 mV | 275 | slow_cold | extracted core | signoff run |
 | float_idd_vss_na, float_idd_vdd_na | at most 100 nA | 7.49 | fast_hot | extracted core | signoff run |
 | pd_bias_rail_mv | at most 50 mV | 0.0003 | fast_hot | extracted core | signoff run |
@@ -111,14 +111,16 @@ nl_loop_gain and flat_point_v are block benches on the leaf schematics (descurve
 I_PTAT source, the npn13G2 tiles alone); the core is extracted as one cell, so they have no
 extracted counterpart.
 
-The wake-up at tt (`make sim`): PD falls at 2 us, KICK runs for 1.6 us from 0.23 us after it, FC
-from KICK's last cycle for 5.3 us, and READY rises 7.83 us after PD falls.
+The wake-up at tt, from the same CI run (`make sim` runs the bench alone and draws the plot): PD
+falls at 2 us, KICK runs for 1.6 us from 0.23 us after it, FC from KICK's last cycle (1.73 us) to
+7.03 us, and READY rises 7.83 us after PD falls. The untrimmed sigma of 10.9 mV over CI's 40 samples
+is 9.75 mV over 200 (doc/mismatch.md).
 
 ![Wake-up at tt](doc/wake_tt.png)
 
 ## Layout
 
-descurve_core is 437 × 171 um (74,600 um²). From left to right: the 3×3 emitter array (Q1 the centre
+descurve_core is 439 × 170 um (74,549 um², as signoff measures it). From left to right: the 3×3 emitter array (Q1 the centre
 tile, Q2 the eight around it, a ring of 52 dummies) with the curvature generator and its Q3 replica
 beside it, the resistor array (781 units in 11 rows of 71, R1/R2 and R4/R5 interleaved in pairs of
 columns about the centre, R3 and Rinj in the middle, a dummy at both ends of every row), and the OTA
@@ -133,7 +135,7 @@ labelled at the left edge.
 | step | command | result |
 |---|---|---|
 | draw | `make layout` (`klayout -zz -r layout/core.py`) | build/layout/descurve_core.gds |
-| DRC, LVS | `signoff run signoff/core.toml` | zero errors; 995 devices and 15 ports match |
+| DRC, LVS | `signoff run signoff/core.toml` | zero errors; 997 devices and 15 ports match |
 | extraction | `make extracted` | build/extracted/descurve_core_sim.spice |
 | LU.b and wide-line spacing | `make rules` (layout/rules.py) | 0 and 0 |
 
@@ -145,10 +147,10 @@ remain, all of it between real nets).
 
 ## Records outside CI
 
-| record | command | file |
-|---|---|---|
-| each block's shortest bench at six crossing corners | `make crossings` | doc/crossings.md |
-| VREF over 200 mismatch samples, TC over 30 at tt and slow_cold | `make mismatch_long` | doc/mismatch.md |
+| record | command | file | result |
+|---|---|---|---|
+| each block's shortest bench at six crossing corners | `make crossings` | doc/crossings.md | vref_peak_v missed at 3.6 V and -40 °C (1.418 V at fast_cold), listed; every other row met |
+| VREF over 200 mismatch samples, TC over 30 at tt and slow_cold | `make mismatch_long` | doc/mismatch.md | sigma 9.75 mV; untrimmed TC above 60 ppm/°C in 2 of 30 samples at tt and 4 of 30 at slow_cold |
 
 ## Pins
 
@@ -177,7 +179,7 @@ Both need ngspice (with d_cosim), Verilator, KLayout with its Python module, Mag
 Python 3 with matplotlib, IHP-Open-PDK under PDK_ROOT, and `signoff`, the sign-off command that this
 project needs and does not contain. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed stands in signoff/pending. `make tc CORNER=tt` (and so on for every
-bench) runs one bench. A whole `make test` takes about 45 minutes on 8 cores, most of it the three
+bench) runs one bench. A whole `make test` takes about 40 minutes on 8 cores, most of it the three
 transients with the sequencer's clock (wake, powerup, rewake) at three corners.
 
 ## Repository
@@ -198,4 +200,5 @@ transients with the sequencer's clock (wake, powerup, rewake) at three corners.
 
 signoff/pending lists every row not met and every part not built yet, and CI prints it. At this
 commit it holds the model and its row, the sequencer's Icarus benches and its OpenROAD flow, the two
-planted faults that come with them, and the datasheet.
+planted faults that come with them, the datasheet, the sequencer's illegal-state repair (design
+review D4), and the VREF peak before READY at the 3.6 V cold crossings.

@@ -1,0 +1,81 @@
+# Crossing corners
+
+Each block's shortest bench, and the whole-circuit rows that the first cut's review ran, at the six
+crossings that the specification's ranges allow, once, outside CI. The core is the extracted one and
+the other blocks are schematics with wire loads, as in CI. The configuration is long/crossings.toml
+(signoff/descurve.toml with these corners added), run by `make crossings` (long/crossings.sh):
+
+```
+signoff sim long/crossings.toml bias_dc ota_ac kuijk_dc nl_dc ls_tran startup tc wake psrr loop pd \
+  --corner slow_hot,fast_cold,fast_hot_low,slow_cold_high,ss_bcs,ff_wcs --samples 0
+```
+
+| corner | process | passives and bipolars | VDD | VDDD | temperature |
+|---|---|---|---|---|---|
+| slow_hot | ss | wcs | 3.0 V | 1.08 V | 125 °C |
+| fast_cold | ff | bcs | 3.6 V | 1.32 V | -40 °C |
+| fast_hot_low | ff | bcs | 3.0 V | 1.08 V | 125 °C |
+| slow_cold_high | ss | wcs | 3.6 V | 1.32 V | -40 °C |
+| ss_bcs | ss | bcs | 3.0 V | 1.08 V | -40 °C |
+| ff_wcs | ff | wcs | 3.6 V | 1.32 V | 125 °C |
+
+The tc deck sweeps temperature itself and its rows set VDD to 3.3 V (`at`), and the pd rows set
+their own temperatures, so those benches ignore a corner's temperature and supply (and pd its
+temperature). Only the passive crossings (ss_bcs, ff_wcs) therefore move the TC; the other four
+repeat a locked corner's process and passives. The block benches (bias_dc, ota_ac, kuijk_dc, nl_dc,
+ls_tran) run on the leaf schematics.
+
+Three wake runs (fast_cold, slow_cold_high, ff_wcs) did not finish within the bench's 30 minutes in
+the first run, with the machine shared, and one start-up run (fast_cold with FC high) stopped on a
+timestep too small. The wake bench then got an hour, the start-up bench a maximum step of 200 ns
+(doc/failures.md), and those cases ran again with the same command narrowed to them; their figures
+are the rerun's.
+
+## Whole circuit
+
+| corner | tc_ppm | bow, mV | I_NL at 125 °C, nA | wake_us | ready_error_mv | vref_v | vref_peak_v | psrr_db | pm_deg (FC high, low) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 22.6 | 4.51 | 701 | 7.83 | 0.197 | 1.2105 | 1.2107 | 69.0 | 72.8, 86.9 |
+| fast_cold | 9.36 | 1.85 | 872 | 7.83 | 0.202 | 1.1980 | **1.4184** | 74.2 | 61.2, 81.0 |
+| fast_hot_low | 9.36 | 1.85 | 872 | 7.83 | 0.044 | 1.1965 | 1.1995 | 71.4 | 71.3, 85.8 |
+| slow_cold_high | 22.6 | 4.51 | 701 | 7.83 | 0.029 | 1.2059 | **1.3679** | 89.4 | 63.8, 82.8 |
+| ss_bcs | 9.21 | 1.82 | 865 | 7.83 | 0.148 | 1.1980 | 1.2408 | 73.5 | 63.3, 81.7 |
+| ff_wcs | 22.4 | 4.46 | 705 | 7.83 | 0.305 | 1.2104 | 1.2117 | 66.4 | 71.3, 86.8 |
+
+| corner | startup vref_v | startup vref_v, FC high | idd_pd_na at -40, 27, 125 °C | pd_vref_mv, worst | pd_bias_rail_mv, worst |
+|---|---|---|---|---|---|
+| slow_hot | 1.2104 | 1.2104 | 0.21, 0.24, 2.82 | 0.0027 | 0.00007 |
+| fast_cold | 1.1980 | 1.1980 | 0.27, 0.36, 7.67 | 0.0058 | 0.00025 |
+| fast_hot_low | 1.1965 | 1.1965 | 0.21, 0.27, 6.42 | 0.0052 | 0.00026 |
+| slow_cold_high | 1.2057 | 1.2059 | 0.24, 0.26, 3.24 | 0.0027 | 0.00007 |
+| ss_bcs | 1.1980 | 1.1980 | 0.21, 0.24, 2.82 | 0.0026 | 0.00007 |
+| ff_wcs | 1.2104 | 1.2104 | 0.27, 0.37, 7.67 | 0.0058 | 0.00025 |
+
+Two cases miss a row. vref_peak_v, VREF from PD falling to READY, reaches 1.418 V at fast_cold
+and 1.368 V at slow_cold_high, against 1.26 V; both are 3.6 V and -40 °C. The VG preset sets its
+current as (VDD - VSG)/R, so at 3.6 V it runs about a third above its 3.0 V value, while the core's
+own current is PTAT and lowest when cold; the Kuijk core turns the excess into VBG during KICK. The
+mend is a preset current taken from the bias cell, which is PTAT over rppd like the core's and does
+not follow VDD; it is not made yet, and the case stands in signoff/pending (crossing_vref_peak).
+Every other row's limit holds at every crossing.
+
+The stretch and typical-only rows (tc_typ_ppm 15 ppm/°C, bow_typ_mv 2 mV) are set at tt alone, so
+the 22.6 ppm/°C and 4.5 mV at the wcs crossings are not misses of theirs. The next thinnest margins
+are vref_peak_v at ss_bcs (1.241 V: bcs passives give the preset more current than the ss core
+draws) and the phase margin at fast_cold (61.2°). PSRR is 66 dB or more on the extracted core (the
+README says why it exceeds the schematic's).
+
+## Blocks
+
+| corner | bias: branch, supply, settle | OTA: A0, unity gain, margin, offset | Kuijk alone: TC, bow | nl: I_NL at 125 °C, crossover, self-loop | level shifters: PD rise, fall |
+|---|---|---|---|---|---|
+| slow_hot | 0.61 uA, 3.37 uA, 1.58 us | 112.7 dB, 412 kHz, 80.7°, -0.6 uV | 14.1 ppm/°C, 2.82 mV | 606 nA, 40.4 °C, 0.151 | 1.78 ns, 5.41 ns |
+| fast_cold | 0.53 uA, 2.91 uA, 1.32 us | 113.5 dB, 707 kHz, 76.8°, -1.2 uV | 18.6 ppm/°C, 3.67 mV | 766 nA, 37.3 °C, 0.149 | 0.70 ns, 2.23 ns |
+| fast_hot_low | 0.78 uA, 4.26 uA, 1.42 us | 110.0 dB, 620 kHz, 77.4°, -1.0 uV | 18.6 ppm/°C, 3.67 mV | 769 nA, 36.9 °C, 0.149 | 1.19 ns, 4.41 ns |
+| slow_cold_high | 0.41 uA, 2.27 uA, 1.50 us | 117.0 dB, 468 kHz, 80.3°, -0.4 uV | 14.1 ppm/°C, 2.82 mV | 603 nA, 40.9 °C, 0.151 | 1.07 ns, 2.73 ns |
+| ss_bcs | 0.53 uA, 2.90 uA, 1.36 us | 120.8 dB, 684 kHz, 77.5°, -0.2 uV | 18.6 ppm/°C, 3.67 mV | 765 nA, 36.8 °C, 0.148 | 1.38 ns, 3.43 ns |
+| ff_wcs | 0.61 uA, 3.36 uA, 1.58 us | 103.1 dB, 428 kHz, 80.2°, -5.4 uV | 14.1 ppm/°C, 2.82 mV | 605 nA, 40.9 °C, 0.151 | 0.94 ns, 3.57 ns |
+
+The Kuijk bench forces VBG and balances the core with MP off, so its TC is the uncorrected core's
+own; the OTA bench's offset is the systematic one (no mismatch). No block stopped working at a
+crossing.
