@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-# Magic's netlist of descurve_core as the sign-off simulates it, with three changes that keep every net's
-# behaviour: the schematic's selft=0 on every npn13G2, the resistor bodies taken out, and the dummies,
-# whose terminals are all on one net, left out.
-# Magic carries no instance parameters over, and the HBT's thermal node stalls the solver at zero
-# current and when cold (the dummies carry none). Magic writes each resistor body as a node that only
-# capacitors touch; with no DC path, the star-mesh transform removes it exactly, and half the matrix
-# goes with it.
+# Magic's netlist of descurve_core as the sign-off simulates it: the schematic's selft=0 on every
+# npn13G2, the dummies (every terminal on one net) left out, and the resistor bodies removed.
+# Magic carries no instance parameters over, and the HBT's thermal node stalls the solver at low
+# current and when cold. Magic writes each resistor body as a node that only capacitors touch; with no
+# DC path, the star-mesh transform removes it exactly, and half the matrix goes with it.
 import heapq
 import re
 import sys
