@@ -117,3 +117,10 @@ The schematic peaked at 1.203 V, the extracted core at 1.262 V, 3.6 us after PD 
   ramp, and at ff, bcs, 3.6 V and -40 °C with FC high the step collapsed at 13.5 us on the OTA's
   fold_minus node.
 - Fix: a maximum step of 200 ns, which runs that case (VREF 1.198 V) and every corner.
+
+## VREF 1.42 V before READY at 3.6 V and -40 °C (wake, fast_cold and slow_cold_high crossings)
+- Cause: the VG preset's current is (VDD - VSG)/R, a third higher at 3.6 V than at 3.0 V, while the
+  core's own current is PTAT and lowest when cold, so MP carries about 40 % more than the core
+  needs during KICK.
+- Fix: not made yet. A preset current mirrored from the bias cell (PTAT over rppd, like the core's,
+  and free of VDD) is the mend; the case stands in signoff/pending (crossing_vref_peak).
