@@ -25,7 +25,7 @@ layout:
 	$(KLAYOUT) -r layout/core.py -rd out=$(CORE_GDS)
 	test -s $(CORE_GDS)
 
-# Magic's netlist through signoff, with the schematic's selft=0 (layout/sim_netlist.py)
+# Magic's netlist through signoff, then layout/sim_netlist.py: selft=0, no dummies, no resistor-body nodes
 extracted: layout
 	rm -rf build/extracted
 	signoff extract layout/extract.toml descurve_core

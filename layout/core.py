@@ -134,7 +134,7 @@ def nl_mos(cell, kind, w, l, x, y):
     return x + 0.23, x + l + 0.45, gx - 0.13
 
 
-def draw_array(layout, labels=False):
+def draw_array(layout):
     cell = layout.create_cell("descurve_array")
     xs = [ARRAY_X0 + i * NPN_PITCH_X for i in range(NPN_COLUMNS + 1)]
     ys = [ARRAY_Y0 + j * NPN_PITCH_Y for j in range(NPN_ROWS)]
@@ -272,9 +272,6 @@ def draw_array(layout, labels=False):
                 if contact:
                     via(cell, "Metal1", "Metal2", x, y)
 
-    if labels:
-        for net, boxes in pins.items():
-            label(cell, "Metal3", net, boxes[0].center().x, boxes[0].center().y)
     return cell, pins
 
 
@@ -289,8 +286,9 @@ RESISTOR_PADS = ["VSS", "INL", "VA", "VB", "C2", "VBG", "VSS"]
 # GEOMETRY in um, from the rppd PCell (origin at the body's lower left)
 UNIT_PITCH = 1.82  # 1.4 um SalBlock plus its 0.42 um space (Sal.b)
 SIDES = ("bottom", "top")
-HEAD = {"bottom": (-0.43, -0.13), "top": (9.0, 9.3)}
-FIRST_TRACK = {"bottom": -0.63, "top": 9.5}
+UNIT_LENGTH = float(resistor_units.UNIT["l"].rstrip("u"))
+HEAD = {"bottom": (-0.43, -0.13), "top": (UNIT_LENGTH + 0.13, UNIT_LENGTH + 0.43)}
+FIRST_TRACK = {"bottom": -0.63, "top": UNIT_LENGTH + 0.63}
 ROW_MIN = 10.4  # 10.09 um of pSD and EXTBlock plus their 0.31 um space
 STRAP_TRACK = 0.55  # 0.3 um wires, one via pad apart
 STRIP = 0.8  # ptap1 strip width
@@ -396,7 +394,7 @@ def colour(items, span, gap):
     return len(ends)
 
 
-def draw_resistors(layout, labels=False):
+def draw_resistors(layout):
     cell = layout.create_cell("descurve_resistors")
     total = sum(resistor_units.CHAINS[chain][0] for _, chain, _, _ in RESISTORS)
     rows, cols = grid(total)
@@ -418,7 +416,7 @@ def draw_resistors(layout, labels=False):
     row_y = [(bus_y[-1] if bus_y else STRIP) + STRAP_TRACK - FIRST_TRACK["bottom"] + STRAP_TRACK * max(tracks(0, "bottom") - 1, 0)]
     for index, gap in enumerate(gaps):
         row_y.append(row_y[-1] + max(gap, gaps[-1 - index]))  # channels point-symmetric like the units
-    top = max(row_y[-1] + 9.48 + 0.5, row_y[-1] + FIRST_TRACK["top"] + STRAP_TRACK * tracks(rows - 1, "top") + 0.3)
+    top = max(row_y[-1] + UNIT_LENGTH + 0.61 + 0.5, row_y[-1] + FIRST_TRACK["top"] + STRAP_TRACK * tracks(rows - 1, "top") + 0.3)
     sign = {"bottom": -1, "top": 1}
     for run in runs:
         r, side = run["half"]
@@ -498,9 +496,6 @@ def draw_resistors(layout, labels=False):
             via(cell, "Metal2", "Metal3", x, y)
         rect(cell, "Metal3", box.left, box.bottom, box.right, box.top)
         pins.setdefault(net, []).append(box)
-    if labels:
-        for net, boxes in pins.items():
-            label(cell, "Metal3", net, boxes[0].center().x, boxes[0].center().y)
 
     # GUARD STRIPS of ptap1 around the array, joined on Metal1 with the spines
     length = right - left
@@ -569,7 +564,7 @@ def via13(cell, x, y):
 
 
 # PART
-def draw_ota(layout, labels=False):
+def draw_ota(layout):
     cell = layout.create_cell("descurve_ota_part")
     pins = {}
 
@@ -808,9 +803,6 @@ def draw_ota(layout, labels=False):
     # OUTLINE: prBoundary 1 um clear of the shapes at the sides and the top
     box = cell.dbbox()
     cell.shapes(layout.layer(189, 4)).insert(db.DBox(box.left - 1, 0, box.right + 1, box.top + 1))
-    if labels:
-        for net, boxes in pins.items():
-            label(cell, "Metal3", net, boxes[0].center().x, boxes[0].center().y)
     return cell, pins
 
 
