@@ -51,7 +51,8 @@ module descurve_seq #(
 
   // SEQUENCE
   // outputs are flops set with the state, so they never glitch
-  state_t state;
+  // fsm_encoding none: synthesis keeps the binary codes and the illegal-state branch
+  (* fsm_encoding = "none" *) state_t state;
   logic [WIDTH-1:0] count;
 
   always_ff @(posedge CLK or negedge reset_n) begin
@@ -100,11 +101,18 @@ module descurve_seq #(
             count <= count - 1'b1;
           end
         end
-        default: begin
-          state <= DONE;
+        DONE: begin
           KICK <= 1'b0;
           FC <= 1'b0;
           READY <= 1'b1;
+        end
+        // an illegal code restarts the wake with every output low, never READY
+        default: begin
+          state <= IDLE;
+          count <= '0;
+          KICK <= 1'b0;
+          FC <= 1'b0;
+          READY <= 1'b0;
         end
       endcase
     end
