@@ -1,0 +1,148 @@
+// Real-number model of descurve: VREF against temperature and supply, power-down, and the wake-up phases of the sequencer's RTL.
+`timescale 1ns / 1ps
+module descurve_model #(
+    parameter string PARAMS = "model/params/tt.txt",  // one file a corner; +descurve_params=FILE overrides
+    parameter real STEP_NS = 10.0                     // update step, well under the fastest time constant
+) (
+    input  real  VDD,
+    input  real  TEMP_C,
+    input  logic PD,
+    input  logic CLK,
+    input  logic RST_N,
+    output real  VREF,
+    output logic READY
+);
+
+  // PARAMETERS
+  // Kuijk core: v0 + k1 (T - T0) + kc c(T), with c(T) = T ln(T/T0) - (T - T0) in kelvin
+  real t0_c;
+  real v0;
+  real k1;
+  real kc;
+  // curvature generator: I_NL = g1 u + g2 u^2 above Tc, u = T - Tc; VREF gains r_inj I_NL
+  real tc_c;
+  real g1;
+  real g2;
+  real r_inj;
+  // supply term
+  real vdd_nom;
+  real s_vdd;
+  // wake and power-down
+  real tau_wake;
+  real e_fc;
+  real tau_rf;
+  real tau_pd;
+
+  // names as vectors: Icarus compares these, not strings, in a case
+  string path;
+  integer fd;
+  integer fields;
+  logic [8*16-1:0] name;
+  real value;
+  integer loaded;
+
+  initial begin
+    path = PARAMS;
+    void'($value$plusargs("descurve_params=%s", path));
+    loaded = 0;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "descurve_model: no parameter file %s", path);
+    while (!$feof(fd)) begin
+      fields = $fscanf(fd, "%s %f\n", name, value);
+      if (fields == 2) begin
+        loaded = loaded + 1;
+        case (name)
+          "t0_c": t0_c = value;
+          "v0": v0 = value;
+          "k1": k1 = value;
+          "kc": kc = value;
+          "tc_c": tc_c = value;
+          "g1": g1 = value;
+          "g2": g2 = value;
+          "r_inj": r_inj = value;
+          "vdd_nom": vdd_nom = value;
+          "s_vdd": s_vdd = value;
+          "tau_wake": tau_wake = value;
+          "e_fc": e_fc = value;
+          "tau_rf": tau_rf = value;
+          "tau_pd": tau_pd = value;
+          default: $fatal(1, "descurve_model: unknown parameter %s in %s", name, path);
+        endcase
+      end else if (fields != -1) begin
+        // a comment line: skip to its end
+        fields = $fgets(name, fd);
+      end
+    end
+    $fclose(fd);
+    if (loaded != 14 || tau_wake <= 0.0 || tau_rf <= 0.0 || tau_pd <= 0.0 || v0 <= 0.0)
+      $fatal(1, "descurve_model: %s holds %0d of the 14 parameters", path, loaded);
+  end
+
+  // STATIC VREF
+  function automatic real curvature(input real t_c);
+    real tk;
+    real t0k;
+    begin
+      tk = t_c + 273.15;
+      t0k = t0_c + 273.15;
+      curvature = tk * $ln(tk / t0k) - (tk - t0k);
+    end
+  endfunction
+
+  function automatic real inl(input real t_c);
+    real u;
+    begin
+      u = (t_c > tc_c) ? t_c - tc_c : 0.0;
+      inl = g1 * u + g2 * u * u;
+    end
+  endfunction
+
+  function automatic real vref_dc(input real t_c, input real vdd);
+    vref_dc = v0 + k1 * (t_c - t0_c) + kc * curvature(t_c) + r_inj * inl(t_c) + s_vdd * (vdd - vdd_nom);
+  endfunction
+
+  // SEQUENCER
+  logic kick;
+  logic fc;
+
+  descurve_seq seq (
+      .CLK(CLK),
+      .RST_N(RST_N),
+      .PD(PD),
+      .KICK(kick),
+      .FC(fc),
+      .READY(READY)
+  );
+
+  // WAKE AND POWER-DOWN
+  // PD high: pulled to VSS. After PD falls the core waits for the kick, then settles with the switch
+  // across Rf closed (KICK or FC) and, once FC falls, behind Rf (Cf + 2 pF) from the release step.
+  real v;
+  real target;
+  real tau;
+  logic started;
+  logic fc_before;
+
+  initial begin
+    v = 0.0;
+    started = 1'b0;
+    fc_before = 1'b0;
+  end
+
+  always #(STEP_NS) begin
+    if (PD || VDD < 2.0) begin
+      started = 1'b0;
+      target = 0.0;
+      tau = tau_pd;
+    end else begin
+      if (kick) started = 1'b1;
+      target = vref_dc(TEMP_C, VDD);
+      tau = (kick || fc) ? tau_wake : tau_rf;
+      if (fc_before && !fc) v = v + e_fc;
+    end
+    fc_before = fc && !PD;
+    if (PD || started) v = target + (v - target) * $exp(-STEP_NS * 1e-9 / tau);
+    VREF = v;
+  end
+
+endmodule
