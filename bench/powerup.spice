@@ -1,13 +1,13 @@
 * powerup: VDD ramp under PD, then PD falling to READY, whole circuit with the sequencer in the loop (rows powerup_wake_us, powerup_ready_error_mv)
 .include ip/descurve.spice
 
-* VDD from 0 to its final value in 20 us
-Vdd    vdd_src 0 dc {vdd} pwl(0 0 20u {vdd})
+* VDD from 0 to its final value in 10 us
+Vdd    vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
 Rdd    vdd_src VDD 1
 Vddd   vddd_src 0 {vddd}
 Rddd   vddd_src VDDD 1
 * the .op takes PD's dc value (low); PD falls 1 us after VDD is final, as the chip must do
-Vpd    pd_src 0 dc 0 pwl(0 {vddd} 21u {vddd} 21.001u 0)
+Vpd    pd_src 0 dc 0 pwl(0 {vddd} 11u {vddd} 11.001u 0)
 Rpd    pd_src PD 1k
 Vrst   rst_src 0 {vddd}
 Rrst   rst_src RST_N 1k
@@ -29,19 +29,19 @@ Cready READY 0 10f
   * the op plot keeps the final value at full precision through the transient
   set op_plot = $curplot
 
-  tran 20n 32u
+  tran 20n 24u
   let vref_final = {$op_plot}.vref_op
   meas tran vddd_level find v(VDDD) at=1u
   let half = vddd_level/2
   meas tran t_pd when v(PD)=$&half fall=1
   meas tran t_ready when v(READY)=$&half rise=1 from=$&t_pd
   meas tran vref_ready find v(VREF) when v(READY)=$&half rise=1 from=$&t_pd
-  meas tran vref_end find v(VREF) at=32u
+  meas tran vref_end find v(VREF) at=24u
   * VREF while VDD ramps under PD: the PD shifter needs about 0.6 V of VDD
   let vref_magnitude = abs(v(VREF))
   meas tran vref_ramp max vref_magnitude from=0 to=$&t_pd
   let vref_error = abs(v(VREF) - vref_final)
-  meas tran ready_error max vref_error from=$&t_ready to=32u
+  meas tran ready_error max vref_error from=$&t_ready to=24u
 
   * guard: the final value and VREF at READY must both lie in the window
   if vref_final > 1.176 and vref_final < 1.224 and vref_ready > 1.176 and vref_ready < 1.224

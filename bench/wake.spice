@@ -28,7 +28,8 @@ Cready READY 0 10f
   * the op plot keeps the final value at full precision through the transient
   set op_plot = $curplot
 
-  tran 20n 30u
+  * 10 us after READY: two of the filter's time constants
+  tran 20n 20u
   let vref_final = {$op_plot}.vref_op
   set wr_singlescale
   wrdata wake_waveforms v(VREF) v(xdut.xanalog.xopen.VBG) v(PD) v(xdut.kick) v(xdut.fc) v(READY)
@@ -42,12 +43,12 @@ Cready READY 0 10f
   meas tran t_ready when v(READY)=$&half rise=1
   meas tran vref_ready find v(VREF) when v(READY)=$&half rise=1
   meas tran vref_fc find v(VREF) when v(xdut.fc)=$&half fall=1
-  meas tran vref_end find v(VREF) at=30u
+  meas tran vref_end find v(VREF) at=20u
   meas tran vbg_peak max v(xdut.xanalog.xopen.VBG) from=$&t_pd to=$&t_ready
   meas tran vref_peak max v(VREF) from=$&t_pd to=$&t_ready
   let vref_error = abs(v(VREF) - vref_final)
-  meas tran ready_error max vref_error from=$&t_ready to=30u
-  meas tran idd avg i(Vdd) from=25u to=30u
+  meas tran ready_error max vref_error from=$&t_ready to=20u
+  meas tran idd avg i(Vdd) from=15u to=20u
 
   * guard: the final value and VREF at READY must both lie in the window
   if vref_final > 1.176 and vref_final < 1.224 and vref_ready > 1.176 and vref_ready < 1.224
