@@ -7,8 +7,10 @@ CORNER ?=
 PLOT_PYTHON := /usr/bin/python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_GDS := build/layout/descurve_core.gds
+FLOW_GDS := build/flow/results/ihp-sg13g2/descurve_seq/base/6_final.gds
+LAYOUT_PYTHON := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),python3)
 
-.PHONY: build layout extracted rules picture sim test unit deps crossings mismatch_long clean $(BENCHES)
+.PHONY: build layout extracted rules picture flow seq_picture sim test unit deps crossings mismatch_long clean $(BENCHES)
 
 build: build/$(SEQ_TOP).so extracted
 
@@ -36,6 +38,16 @@ rules: layout
 
 picture: layout
 	$(KLAYOUT) -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/core_layout.png
+
+# SEQUENCER FLOW
+flow:
+	bash flow/run.sh
+
+$(FLOW_GDS):
+	bash flow/run.sh
+
+seq_picture: $(FLOW_GDS)
+	$(LAYOUT_PYTHON) flow/picture.py $(FLOW_GDS) doc/seq_layout.png
 
 # MAIN JOB
 sim: build deps

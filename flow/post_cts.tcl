@@ -1,0 +1,6 @@
+# TIMING REPAIR ON THE BUILT TREE
+# the SDC read again with the tree built propagates the clock before repair
+set ::clock_tree_built 1
+source $::env(SEQ_SDC_FILE)
+repair_timing_helper
+detailed_placement

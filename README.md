@@ -10,8 +10,9 @@ once VREF is settled.
 
 The core (Kuijk core, OTA, pass device, filter and curvature generator) is drawn by one klayout.db
 script and is clean in DRC and LVS; every transistor row is simulated on its extracted netlist. Bias,
-start-up and control are hand-written schematics with estimated wire loads. The real-number model,
-the sequencer's own benches and its OpenROAD flow are not built yet.
+start-up and control are hand-written schematics with estimated wire loads. The sequencer goes through
+the kit's stock OpenROAD flow to a routed block. The real-number model and the sequencer's own benches
+are not built yet.
 
 ## Block diagram
 
@@ -78,7 +79,9 @@ the other blocks as schematics with wire loads, unless the row says otherwise. C
 | startup_vref_v | 1.176-1.224 V | 1.1965-1.2056 V | fast_hot, slow_cold | extracted core | signoff run |
 | model_err_mv | at most 1 mV | not built | | | |
 | seq_failures, seq_reset_x | 0 | not built | | | |
-| flow_violations, flow slack | 0, at least 0 ns | not built | | | |
+| flow_violations | 0 | 0 | | routed sequencer | signoff sim, flow |
+| flow_setup_slack_ns | at least 0 ns | 68.78 | slow, recovery of RST_N | routed sequencer | signoff sim, flow |
+| flow_hold_slack_ns | at least 0 ns | 0.134 | fast, removal of PD | routed sequencer | signoff sim, flow |
 
 The extracted PSRR is 83 dB at tt against 50 dB on the schematic. Magic's netlist couples VDD to VA
 and VB by about 58 fF each (the routing channel), and the unequal impedances at VA and VB turn that
@@ -145,6 +148,64 @@ which puts the schematic's selft=0 on every npn13G2 (Magic drops instance parame
 by the star-mesh transform, which keeps every other net's behaviour exactly (2.73 of Magic's 4.32 pF
 remain, all of it between real nets).
 
+## Sequencer flow
+
+`make flow` runs flow/run.sh, which takes rtl/descurve_seq.sv through the stock OpenROAD-flow-scripts
+flow on sg13g2_stdcell (flow/config.mk, Yosys with the slang front end) and then reads the routed
+block again in OpenROAD with its SPEF and SDC at the Liberty corners slow (1.08 V, 125 °C) and fast
+(1.32 V, -40 °C). It prints three figures, which flow/figures.py reads from the logs, and stops
+with an error when a stage fails or a log line, report or figure is missing. The Results table above
+holds their values.
+
+| figure | what it counts |
+|---|---|
+| violations | the router's last DRC count plus the antenna nets of the final antenna check |
+| setup_slack_ns | the worst setup or recovery slack over both corners, with the derate |
+| hold_slack_ns | the worst hold or removal slack over both corners, with the derate |
+
+The constraints (flow/descurve_seq.sdc):
+
+| constraint | value |
+|---|---|
+| CLK | 100 ns (10 MHz), uncertainty 0.2 ns setup and 0.05 ns hold |
+| KICK, FC, READY | output delay 30 ns max and 0 ns min, 10 fF load |
+| RST_N, PD | input delay 30 ns max and 0 ns min against CLK |
+| inputs | driven by sg13g2_buf_4 |
+| derate | 0.95 early, 1.05 late, on cells and nets |
+
+RST_N and PD are asynchronous. We time them against CLK so that recovery and removal are checked at
+every flop. A release outside that window is still safe, because only sync_first then sees a D that
+differs from its reset value, and run resynchronises it.
+
+The settings follow signoff's notes for the stock flow (`signoff help closing`). Timing repair runs after the clock tree
+(flow/post_cts.tcl, with the SDC read again and the clock propagated) with a hold margin of 0.1 ns.
+Tree leaves hold at most 8 sinks, routing tracks lie on the cells' 0.48 × 0.42 um grid on Metal1 to
+Metal5 (flow/tracks.tcl) with a global-routing layer adjustment of 0.3 (flow/fastroute.tcl), and
+the fill has no decap cells. The core is 57.6 × 56.7 um in a die of 105.6 × 102.06 um, 46 % used by
+87 cells after synthesis (14 flops) and 13 buffers from the tree and repair. The platform's power
+ring and TopMetal2 straps need a core at least 53.6 um high.
+
+The worst setup check is the recovery of RST_N at FC's flop (slow), and the worst hold check the
+removal of PD at sync_first (fast). Between flops, the worst setup slack is 97.9 ns (slow) and the
+worst hold slack 0.16 ns (fast). The whole script takes 85 s on 3 threads, 81 s of it in the flow.
+
+The state register keeps its binary codes and the illegal-code branch only while Yosys leaves it
+alone, so run.sh checks synthesis before placing (`figures.py fsm`):
+
+- The slang front end's RTLIL (1_1_yosys_canonicalize.rtlil) carries fsm_encoding "none" on the
+  3-bit wire state.
+- The Yosys log shows the FSM passes and none of Yosys's messages that find, extract or recode a
+  state machine. The flow's log prints pass headers only, so the other two items carry the check.
+- The netlist 1_2_yosys.v has one flop on each of state[0], state[1] and state[2] and no flop on
+  another bit of state.
+
+Without the attribute, Yosys recodes the state one-hot from its five reachable codes, and the first
+and last items fail (run once on a copy of the RTL outside the repository).
+
+![Routed sequencer](doc/seq_layout.png)
+
+`make seq_picture` draws doc/seq_layout.png from the flow's 6_final.gds (flow/picture.py).
+
 ## Records outside CI
 
 | record | command | file | result |
@@ -172,11 +233,13 @@ final value. VDDD must be up whenever VDD is, because the level shifters take PD
 
 ```
 make sim     # builds the sequencer and the core, runs the wake-up bench at tt, writes doc/wake_tt.png
+make flow    # the sequencer through the stock OpenROAD flow, three figures
 make test    # builds, runs the unit tests, the rule check and signoff run on every configuration in signoff/
 ```
 
 Both need ngspice (with d_cosim), Verilator, KLayout with its Python module, Magic and Netgen,
-Python 3 with matplotlib, IHP-Open-PDK under PDK_ROOT, and `signoff`, the sign-off command that this
+Python 3 with matplotlib, IHP-Open-PDK under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with
+OpenROAD and Yosys (read_slang built in), and `signoff`, the sign-off command that this
 project needs and does not contain. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed stands in signoff/pending. `make tc CORNER=tt` (and so on for every
 bench) runs one bench. A whole `make test` takes about 40 minutes on 8 cores, most of it the three
@@ -188,6 +251,7 @@ transients with the sequencer's clock (wake, powerup, rewake) at three corners.
 |---|---|
 | ip/ | one block a file, hand-written SPICE; ip/resistor_units.spice is generated by ip/resistor_units.py |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| flow/ | the sequencer's OpenROAD flow: run.sh, config.mk, the SDC, its Tcl steps, figures.py, picture.py |
 | bench/ | ngspice decks, one a bench, and their two measurement scripts |
 | layout/ | core.py (the drawing), rules.py (LU.b and wide-line spacing), sim_netlist.py, the extraction configuration, picture.py |
 | signoff/ | the locked limits, the two configurations, the pending list |
@@ -199,6 +263,6 @@ transients with the sequencer's clock (wake, powerup, rewake) at three corners.
 ## Pending
 
 signoff/pending lists every row not met and every part not built yet, and CI prints it. At this
-commit it holds the model and its row, the sequencer's Icarus benches and its OpenROAD flow, the two
+commit it holds the model and its row, the sequencer's Icarus benches, the two
 planted faults that come with them, the datasheet, the sequencer's illegal-state repair (design
 review D4), and the VREF peak before READY at the 3.6 V cold crossings.
