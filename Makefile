@@ -8,7 +8,7 @@ PLOT_PYTHON := /usr/bin/python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_GDS := build/layout/descurve_core.gds
 
-.PHONY: build layout extracted rules picture sim test unit deps crossings mismatch_long clean $(BENCHES)
+.PHONY: build layout extracted rules picture sim seq test unit deps crossings mismatch_long clean $(BENCHES)
 
 build: build/$(SEQ_TOP).so extracted
 
@@ -41,6 +41,10 @@ picture: layout
 sim: build deps
 	signoff sim $(CONFIG) wake --corner tt
 	$(PLOT_PYTHON) doc/plot_wake.py build/signoff/descurve.sim.wake/spec/wake/tt/wake_waveforms doc/wake_tt.png
+
+# SEQUENCER IN ICARUS
+seq:
+	bash bench/seq.sh
 
 deps:
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || apt-get install -y --no-install-recommends python3-matplotlib

@@ -141,8 +141,8 @@ gives the figures. No limit of the specification was eased.
      - The two unused state codes go to DONE with READY high; forced during CHARGING, READY rose a clock later with VBG unsettled.
      - high
      - DONE as its own case, the default to IDLE with every output low.
-     - the sequencer's Icarus bench, not built yet
-     - open, in signoff/pending
+     - seq (seq_failures): codes 5, 6 and 7 written into the state register in every state
+     - met, RTL in Icarus
    * - D5
      - At fast_hot the MP replica preset lifted VREF to 1.45 V before READY, past what a regulator on the 1.32 V core rail may follow.
      - high
