@@ -10,7 +10,7 @@ CORE_GDS := build/layout/descurve_core.gds
 FLOW_GDS := build/flow/results/ihp-sg13g2/descurve_seq/base/6_final.gds
 LAYOUT_PYTHON := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),python3)
 
-.PHONY: build layout extracted rules picture flow seq_picture sim test unit deps crossings mismatch_long clean $(BENCHES)
+.PHONY: build layout extracted rules picture flow seq_picture sim seq test unit deps crossings mismatch_long clean $(BENCHES)
 
 build: build/$(SEQ_TOP).so extracted
 
@@ -53,6 +53,10 @@ seq_picture: $(FLOW_GDS)
 sim: build deps
 	signoff sim $(CONFIG) wake --corner tt
 	$(PLOT_PYTHON) doc/plot_wake.py build/signoff/descurve.sim.wake/spec/wake/tt/wake_waveforms doc/wake_tt.png
+
+# SEQUENCER IN ICARUS
+seq:
+	bash bench/seq.sh
 
 deps:
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || apt-get install -y --no-install-recommends python3-matplotlib
