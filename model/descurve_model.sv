@@ -37,45 +37,47 @@ module descurve_model #(
   string path;
   integer fd;
   integer fields;
+  string line;
   logic [8*16-1:0] name;
   real value;
-  integer loaded;
+  integer index;
+  logic [13:0] seen;
 
   initial begin
     path = PARAMS;
     void'($value$plusargs("descurve_params=%s", path));
-    loaded = 0;
+    seen = '0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "descurve_model: no parameter file %s", path);
-    while (!$feof(fd)) begin
-      fields = $fscanf(fd, "%s %f\n", name, value);
-      if (fields == 2) begin
-        loaded = loaded + 1;
-        case (name)
-          "t0_c": t0_c = value;
-          "v0": v0 = value;
-          "k1": k1 = value;
-          "kc": kc = value;
-          "tc_c": tc_c = value;
-          "g1": g1 = value;
-          "g2": g2 = value;
-          "r_inj": r_inj = value;
-          "vdd_nom": vdd_nom = value;
-          "s_vdd": s_vdd = value;
-          "tau_wake": tau_wake = value;
-          "e_fc": e_fc = value;
-          "tau_rf": tau_rf = value;
-          "tau_pd": tau_pd = value;
-          default: $fatal(1, "descurve_model: unknown parameter %s in %s", name, path);
-        endcase
-      end else if (fields != -1) begin
-        // a comment line: skip to its end
-        fields = $fgets(name, fd);
-      end
+    while ($fgets(line, fd) != 0) begin
+      // comments and blank lines
+      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
+      fields = $sscanf(line, "%s %f", name, value);
+      if (fields != 2) $fatal(1, "descurve_model: unread line in %s: %s", path, line);
+      case (name)
+        "t0_c": begin t0_c = value; index = 0; end
+        "v0": begin v0 = value; index = 1; end
+        "k1": begin k1 = value; index = 2; end
+        "kc": begin kc = value; index = 3; end
+        "tc_c": begin tc_c = value; index = 4; end
+        "g1": begin g1 = value; index = 5; end
+        "g2": begin g2 = value; index = 6; end
+        "r_inj": begin r_inj = value; index = 7; end
+        "vdd_nom": begin vdd_nom = value; index = 8; end
+        "s_vdd": begin s_vdd = value; index = 9; end
+        "tau_wake": begin tau_wake = value; index = 10; end
+        "e_fc": begin e_fc = value; index = 11; end
+        "tau_rf": begin tau_rf = value; index = 12; end
+        "tau_pd": begin tau_pd = value; index = 13; end
+        default: $fatal(1, "descurve_model: unknown parameter %0s in %s", name, path);
+      endcase
+      if (seen[index]) $fatal(1, "descurve_model: %0s twice in %s", name, path);
+      seen[index] = 1'b1;
     end
     $fclose(fd);
-    if (loaded != 14 || tau_wake <= 0.0 || tau_rf <= 0.0 || tau_pd <= 0.0 || v0 <= 0.0)
-      $fatal(1, "descurve_model: %s holds %0d of the 14 parameters", path, loaded);
+    if (seen != '1) $fatal(1, "descurve_model: %s lacks parameters (found %b)", path, seen);
+    if (tau_wake <= 0.0 || tau_rf <= 0.0 || tau_pd <= 0.0 || v0 <= 0.0)
+      $fatal(1, "descurve_model: %s has a time constant or v0 that is not positive", path);
   end
 
   // STATIC VREF

@@ -149,7 +149,7 @@ class Wake(DeckTest):
         self.assertAlmostEqual(figures["vbg_peak_v"], 1.21 * (1 - math.exp(-4 / 0.4)) + 0.04, delta=2e-4)
 
     def test_vref_peak_before_ready_only(self):
-        # a 50 mV bump at 5 us counts; the 100 mV one at 20 us comes after READY and does not
+        # a 50 mV bump at 5 us counts; the 100 mV one at 15 us comes after READY and does not
         run = self.run_wake(vref_bump=0.05, bump_late=0.1)
         vref_5us = 1.21 * (1 - math.exp(-3 / 0.4))
         self.assertAlmostEqual(run.figures["vref_peak_v"], vref_5us + 0.05, delta=2e-4)

@@ -2,7 +2,7 @@
 * timer; READY, kick and fc switch where the timer passes the level of their time after PD falls.
 * Params: wake, kick_start, kick_end, fc_start, fc_end (s after PD falls); ready_falls (0: READY
 * rises at wake; 1: READY starts high and falls there); vref_final (V); settle (s, time constant of
-* VREF and VBG from PD falling); vref_bump, bump_early, bump_late (V on VREF at 5, 12 and 20 us); vbg_bump,
+* VREF and VBG from PD falling); vref_bump, bump_early, bump_late (V on VREF at 5, 10 and 15 us); vbg_bump,
 * vbg_late (V on VBG at 6 us and 15 us); load (ohm on VDD with PD low).
 .subckt descurve VDD VDDD VSS PD CLK RST_N VREF READY
 XANALOG VDD VDDD VSS PD kick fc VREF descurve_analog
@@ -31,6 +31,6 @@ Xopen VDD VDDD VSS PD KICK FC VREF standin_open
 Bstart start VSS V = 1 - v(PD)/v(VDDD)
 Rsettle start settled 10k
 Csettle settled VSS {settle/10k}
-Bvref VREF VSS V = {vref_final}*v(settled) + {vref_bump}*exp(-((time - 5u)/0.2u)^2) + {bump_early}*exp(-((time - 12u)/1u)^2) + {bump_late}*exp(-((time - 20u)/1u)^2)
+Bvref VREF VSS V = {vref_final}*v(settled) + {vref_bump}*exp(-((time - 5u)/0.2u)^2) + {bump_early}*exp(-((time - 10u)/1u)^2) + {bump_late}*exp(-((time - 15u)/1u)^2)
 Bvbg  VBG  VSS V = {vref_final}*v(settled) + {vbg_bump}*exp(-((time - 6u)/0.2u)^2) + {vbg_late}*exp(-((time - 15u)/0.2u)^2)
 .ends standin_open

@@ -49,6 +49,7 @@ float_mv read 1655 mV: the three nodes inside the start-up's series pull-up move
 ## KICK_HV and fc_hv overlapped by 1.1 ns (ls_tran, every corner)
 - Cause: KICK falling and FC rising on one clock edge, with the KICK level shifter slower to fall.
 - Fix: the sequencer holds one clock cycle with both low between KICK and FC.
+- Fix reversed later (design review D6): in that open cycle VBG jumped 269 mV at slow_cold. FC now rises on KICK's last cycle, and fc_hv is FC or PD or KICK, so the switch across Rf stays closed through the overlap.
 
 ## OTA dead for 4 us after the kick (whole-circuit wake, tt)
 - Cause: the OTA's tail started before its folding sinks, so the folding nodes sat at a rail.
