@@ -10,7 +10,7 @@ CORE_GDS := build/layout/descurve_core.gds
 FLOW_GDS := build/flow/results/ihp-sg13g2/descurve_seq/base/6_final.gds
 LAYOUT_PYTHON := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),python3)
 
-.PHONY: build layout extracted rules picture flow seq_picture sim test unit deps crossings mismatch_long clean $(BENCHES)
+.PHONY: build layout extracted rules picture flow seq_picture sim datasheet_plots test unit deps crossings mismatch_long clean $(BENCHES)
 
 build: build/$(SEQ_TOP).so extracted
 
@@ -50,9 +50,15 @@ seq_picture: $(FLOW_GDS)
 	$(LAYOUT_PYTHON) flow/picture.py $(FLOW_GDS) doc/seq_layout.png
 
 # MAIN JOB
+# the wake-up at tt alone goes to build/, because doc/wake.png holds tt and slow_cold from a whole run
 sim: build deps
 	signoff sim $(CONFIG) wake --corner tt
-	$(PLOT_PYTHON) doc/plot_wake.py build/signoff/descurve.sim.wake/spec/wake/tt/wake_waveforms doc/wake_tt.png
+	mkdir -p build/plots
+	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/descurve.sim.wake/spec --figures wake --corners tt --out build/plots
+
+# DATASHEET
+datasheet_plots: deps
+	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/descurve/spec
 
 deps:
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || apt-get install -y --no-install-recommends python3-matplotlib

@@ -50,6 +50,21 @@ Iprobe 0 VG dc 0 ac 0
     * guard: no file, and so no margin, for a core off its operating point
     if $valid eq 1
       wrdata tian_fc_$fc_state va ia
+
+      * datasheet curve, T as bench/tian.py computes it
+      let tian_tv = -va/(va + 1)
+      let tian_ti = ia/(1 - ia)
+      let loop_gain = (tian_tv*tian_ti - 1)/(tian_tv + tian_ti + 2)
+      let loop_gain_db = db(loop_gain)
+      let loop_phase_deg = 180/pi*cph(loop_gain)
+      * a header on these two files only, so that tian_fc_* stay bare rows
+      set wr_vecnames
+      if $fc_state eq 1
+        wrdata loop_fc_high loop_gain_db loop_phase_deg
+      else
+        wrdata loop_fc_low loop_gain_db loop_phase_deg
+      end
+      unset wr_vecnames
     end
   end
 .endc

@@ -31,6 +31,9 @@ Cload VREF 0 2p
     let psrr_db = -gain10k
     let psrr_1k_db = -gain1k
     print psrr_db psrr_1k_db
+    set wr_singlescale
+    set wr_vecnames
+    wrdata psrr_curve vdb(VREF)
   end
 .endc
 .end

@@ -41,6 +41,9 @@ Vinl  INL INL_SINK 0
     let inl_room_na = 1e9*inl_room
     let inl_cold_na = 1e9*inl_cold
     print tc_ppm bow_mv vref_cold_v vref_hot_v inl_na inl_room_na inl_cold_na
+    set wr_singlescale
+    set wr_vecnames
+    wrdata tc_curve v(VREF)
   end
 .endc
 .end

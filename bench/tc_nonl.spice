@@ -28,6 +28,9 @@ Cload VREF 0 2p
     let tc_ppm = 1e6*(vmax - vmin)/(vnom*165)
     let bow_mv = 1000*(vmax - vmin)
     print tc_ppm bow_mv
+    set wr_singlescale
+    set wr_vecnames
+    wrdata tc_nonl_curve v(VREF)
   end
 .endc
 .end

@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 import subprocess
@@ -16,6 +17,13 @@ ANALOG = dict(vref_room=1.2, pd_vref=3e-3, sleep_load=33e6, active_load=330e3, p
 WAKE = dict(wake=5e-6, kick_start=0.5e-6, kick_end=1.5e-6, fc_start=1.5e-6, fc_end=4e-6, ready_falls=0,
             vref_final=1.21, settle=0.4e-6, vref_bump=0, bump_early=1e-3, bump_late=-3e-3, vbg_bump=40e-3, vbg_late=80e-3,
             load=300e3)
+LOOP = dict(vref_room=1.2, loop_gain=1000, pole1=1e3, pole2=1e6, source_r=10e3, load_r=90e3)
+
+
+def known_loop(gain, frequency):
+    """Loop gain of standin_loop: gain into the source/load divider, poles at 1 kHz and 1 MHz."""
+    s = 1j * frequency
+    return gain * 0.9 / ((1 + s / LOOP["pole1"]) * (1 + s / LOOP["pole2"]))
 
 
 class Run:
@@ -35,6 +43,8 @@ class Run:
             (Path(folder) / "deck.spice").write_text("\n".join(deck) + "\n")
             run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder,
                                  capture_output=True, text=True, timeout=120)
+            self.files = {path.name: path.read_text() for path in Path(folder).iterdir()
+                          if path.name not in ("deck.spice", ".spiceinit")}
         if run.returncode != 0:
             raise AssertionError(f"ngspice on {bench} failed:\n{run.stderr[-2000:]}")
         self.output = run.stdout
@@ -42,6 +52,12 @@ class Run:
         # print writes `name = number`; meas pads its name and writes two spaces after `=`
         self.figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
         self.measures = {name: float(value) for name, value in re.findall(r"^(\w+) {2,}= +(\S+)", run.stdout, re.M)}
+
+
+def curve(run, name):
+    """(header, rows) of a wrdata file written with wr_vecnames."""
+    lines = run.files[name].splitlines()
+    return lines[0].split(), [[float(word) for word in line.split()] for line in lines[1:]]
 
 
 def box(vref):
@@ -99,11 +115,21 @@ class Tc(DeckTest):
         # the known answer against a hand figure: 1.65 mV over 1.2 V and 165 K
         self.assertClose(box(known_vref(1.2, 10e-6, 0))[0], 8.3333, 1e-4)
 
+    def test_curve_file(self):
+        run = self.run_tc(tilt=10e-6, curve=2e-3)
+        header, rows = curve(run, "tc_curve")
+        self.assertEqual(header, ["temp-sweep", "v(VREF)"])
+        self.assertEqual([row[0] for row in rows], list(SWEEP))
+        vref = known_vref(1.2, 10e-6, 2e-3)
+        for temperature, value in rows:
+            self.assertAlmostEqual(value, vref(temperature), delta=1e-6)
+
     def test_dead_core_prints_nothing(self):
         run = self.run_tc(vref_room=0.5)
         self.assertAlmostEqual(run.measures["vmax"], 0.5, delta=1e-6)
         self.assertNothingPrinted(run, ["tc_ppm", "bow_mv", "vref_cold_v", "vref_hot_v", "inl_na",
                                         "inl_room_na", "inl_cold_na"])
+        self.assertNotIn("tc_curve", run.files)
 
     def test_core_dead_only_when_cold_prints_nothing(self):
         # 1.2 V at 27 and 125 C, 0.95 V at -40 C
@@ -122,10 +148,20 @@ class TcNonl(DeckTest):
                 self.assertClose(run.figures["tc_ppm"], tc_ppm, 1e-4)
                 self.assertClose(run.figures["bow_mv"], bow_mv, 1e-4)
 
+    def test_curve_file(self):
+        run = Run("tc_nonl", "standin_tc", dict(TC, tilt=-10e-6, curve=-2e-3))
+        header, rows = curve(run, "tc_nonl_curve")
+        self.assertEqual(header, ["temp-sweep", "v(VREF)"])
+        self.assertEqual([row[0] for row in rows], list(SWEEP))
+        vref = known_vref(1.2, -10e-6, -2e-3)
+        for temperature, value in rows:
+            self.assertAlmostEqual(value, vref(temperature), delta=1e-6)
+
     def test_dead_core_prints_nothing(self):
         run = Run("tc_nonl", "standin_tc", dict(TC, vref_room=0.5))
         self.assertAlmostEqual(run.measures["vmin"], 0.5, delta=1e-6)
         self.assertNothingPrinted(run, ["tc_ppm", "bow_mv"])
+        self.assertNotIn("tc_nonl_curve", run.files)
 
 
 class Wake(DeckTest):
@@ -226,10 +262,51 @@ class Psrr(DeckTest):
         self.assertAlmostEqual(run.figures["psrr_db"], 40 + 10 * math.log10(101), delta=0.01)
         self.assertAlmostEqual(run.figures["psrr_1k_db"], 40 + 10 * math.log10(2), delta=0.01)
 
+    def test_curve_file(self):
+        # -40 dB with a pole at 1 kHz and the stand-in's 1 Hz DC block, 20 points a decade from 10 Hz
+        run = Run("psrr", "standin_analog", dict(ANALOG, psrr_gain=0.01, psrr_pole=1e3))
+        header, rows = curve(run, "psrr_curve")
+        self.assertEqual(header, ["frequency", "vdb(VREF)"])
+        self.assertEqual(len(rows), 121)
+        for frequency, gain_db in rows[::20]:
+            expected = -40 - 10 * math.log10(1 + (frequency / 1e3) ** 2) - 10 * math.log10(1 + frequency ** -2)
+            self.assertAlmostEqual(gain_db, expected, delta=0.01)
+
     def test_dead_core_prints_nothing(self):
         run = Run("psrr", "standin_analog", dict(ANALOG, vref_room=0.5, psrr_gain=0.01))
         self.assertIn("gain10k", run.measures)
         self.assertNothingPrinted(run, ["psrr_db", "psrr_1k_db"])
+        self.assertNotIn("psrr_curve", run.files)
+
+
+class Loop(DeckTest):
+    def run_loop(self, **params):
+        return Run("loop", "standin_loop", dict(LOOP, **params))
+
+    def test_curves_in_both_states(self):
+        run = self.run_loop()
+        # FC high doubles the stand-in's gain
+        for name, gain in (("loop_fc_low", 1000), ("loop_fc_high", 2000)):
+            with self.subTest(name=name):
+                header, rows = curve(run, name)
+                self.assertEqual(header, ["frequency", "loop_gain_db", "loop_phase_deg"])
+                self.assertEqual(len(rows), 281)
+                for frequency, gain_db, phase_deg in rows[:241:20]:
+                    loop = known_loop(gain, frequency)
+                    self.assertAlmostEqual(gain_db, 20 * math.log10(abs(loop)), delta=0.01)
+                    self.assertAlmostEqual(phase_deg, math.degrees(cmath.phase(loop)), delta=0.05)
+
+    def test_probe_files_stay_bare_rows(self):
+        run = self.run_loop()
+        for name in ("tian_fc_0", "tian_fc_1"):
+            first = run.files[name].splitlines()[0].split()
+            self.assertEqual(len(first), 5)
+            self.assertAlmostEqual(float(first[0]), 10, delta=1e-9)
+
+    def test_dead_core_writes_nothing(self):
+        run = self.run_loop(vref_room=0.5)
+        for name in ("tian_fc_0", "tian_fc_1", "loop_fc_low", "loop_fc_high"):
+            self.assertNotIn(name, run.files)
 
 
 class Pd(DeckTest):

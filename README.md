@@ -114,12 +114,35 @@ nl_loop_gain and flat_point_v are block benches on the leaf schematics (descurve
 I_PTAT source, the npn13G2 tiles alone); the core is extracted as one cell, so they have no
 extracted counterpart.
 
-The wake-up at tt, from the same CI run (`make sim` runs the bench alone and draws the plot): PD
-falls at 2 us, KICK runs for 1.6 us from 0.23 us after it, FC from KICK's last cycle (1.73 us) to
-7.03 us, and READY rises 7.83 us after PD falls. The untrimmed sigma of 10.9 mV over CI's 40 samples
-is 9.75 mV over 200 (doc/mismatch.md).
+The wake-up at tt, from the same CI run: PD falls at 2 us, KICK runs for 1.6 us from 0.23 us after
+it, FC from KICK's last cycle (1.73 us) to 7.03 us, and READY rises 7.83 us after PD falls. The
+untrimmed sigma of 10.9 mV over CI's 40 samples is 9.75 mV over 200 (doc/mismatch.md).
 
-![Wake-up at tt](doc/wake_tt.png)
+## Curves
+
+`make datasheet_plots` draws the datasheet's four figures into doc/ with doc/plot_datasheet.py,
+from the run folders of a whole `signoff run signoff/descurve.toml` (build/signoff/descurve/spec).
+The benches write their curves there with wrdata. The script reads every file before it draws, and
+stops with an error and no figure when a file, a column or a number is missing or unreadable.
+
+| figure | bench | run folders | files |
+|---|---|---|---|
+| doc/vref_temperature.png | tc, tc_nonl | tt_vdd_3.3, slow_cold_vdd_3.3, fast_hot_vdd_3.3 | tc_curve, tc_nonl_curve |
+| doc/wake.png | wake | tt, slow_cold | wake_waveforms |
+| doc/psrr.png | psrr | tt, slow_cold, fast_hot | psrr_curve |
+| doc/loop.png | loop | tt, slow_cold, fast_hot | loop_fc_low, loop_fc_high |
+
+A bench writes its curve only where it prints its figures, so a run that fails its guard leaves no
+curve. The loop curves are T from Tian's probe, computed in the deck as bench/tian.py computes it.
+The four figures are not drawn yet at this commit. They come from the next whole sign-off run.
+
+![VREF against temperature](doc/vref_temperature.png)
+
+![Wake-up at tt and slow_cold](doc/wake.png)
+
+![Supply rejection](doc/psrr.png)
+
+![Loop gain](doc/loop.png)
 
 ## Layout
 
@@ -232,9 +255,10 @@ final value. VDDD must be up whenever VDD is, because the level shifters take PD
 ## Set-up
 
 ```
-make sim     # builds the sequencer and the core, runs the wake-up bench at tt, writes doc/wake_tt.png
-make flow    # the sequencer through the stock OpenROAD flow, three figures
-make test    # builds, runs the unit tests, the rule check and signoff run on every configuration in signoff/
+make sim              # builds the sequencer and the core, runs the wake-up bench at tt, writes build/plots/wake.png
+make flow             # the sequencer through the stock OpenROAD flow, three figures
+make test             # builds, runs the unit tests, the rule check and signoff run on every configuration in signoff/
+make datasheet_plots  # after a whole signoff run, the four curves into doc/
 ```
 
 Both need ngspice (with d_cosim), Verilator, KLayout with its Python module, Magic and Netgen,
@@ -257,7 +281,7 @@ transients with the sequencer's clock (wake, powerup, rewake) at three corners.
 | signoff/ | the locked limits, the two configurations, the pending list |
 | long/ | the crossing and mismatch configurations and scripts that CI does not run |
 | tests/ | unit tests of the measurement scripts, the decks' measurements and the rule check; planted faults |
-| doc/ | design review, design failures, records, plots |
+| doc/ | design review, design failures, records, the datasheet's plot script and figures, layout pictures |
 | .ci/run | CI |
 
 ## Pending
