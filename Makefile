@@ -10,7 +10,7 @@ CORE_GDS := build/layout/descurve_core.gds
 FLOW_GDS := build/flow/results/ihp-sg13g2/descurve_seq/base/6_final.gds
 LAYOUT_PYTHON := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),python3)
 
-.PHONY: build layout extracted rules picture flow seq_picture sim seq datasheet_plots test unit deps crossings mismatch_long clean $(BENCHES)
+.PHONY: build layout extracted rules picture flow seq_picture sim seq model_params datasheet_plots test unit deps crossings mismatch_long clean $(BENCHES)
 
 build: build/$(SEQ_TOP).so extracted
 
@@ -59,6 +59,12 @@ sim: build deps
 # DATASHEET
 datasheet_plots: deps
 	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/descurve/spec
+
+# MODEL PARAMETERS
+# model/params/ holds the model bench's fits from a whole sign-off run
+MODEL_RUN ?= build/signoff/descurve/spec/model
+model_params:
+	set -e; for corner in tt slow_cold fast_hot; do cp $(MODEL_RUN)/$$corner/model_params.txt model/params/$$corner.txt; done
 
 # SEQUENCER IN ICARUS
 seq:

@@ -1,4 +1,3 @@
-"""model bench: fit the model from the circuit at one corner, then VREF(model) against VREF(circuit) at seven temperatures."""
 import os
 import re
 import subprocess

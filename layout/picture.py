@@ -1,4 +1,3 @@
-# PNG of a GDS: klayout -zz -r layout/picture.py -rd gds=IN.gds -rd png=OUT.png
 import os
 
 import klayout.lay as lay

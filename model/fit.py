@@ -1,4 +1,3 @@
-"""Fit of the model's parameters from the circuit's runs, and the model's error against the circuit."""
 import math
 import re
 import sys
