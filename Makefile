@@ -74,8 +74,15 @@ deps:
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || apt-get install -y --no-install-recommends python3-matplotlib
 
 # SIGN-OFF AND OWN TESTS
+# the configurations run side by side, each into its own log, printed whole once both are done
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: build unit rules
-	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+	pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 unit:
 	python3 -m unittest discover -s tests -p "test_*.py"

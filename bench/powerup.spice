@@ -11,8 +11,9 @@ Vpd    pd_src 0 dc 0 pwl(0 {vddd} 11u {vddd} 11.001u 0)
 Rpd    pd_src PD 1k
 Vrst   rst_src 0 {vddd}
 Rrst   rst_src RST_N 1k
-* 10 MHz, 1 ns edges
-Vclk   clk_src 0 pulse(0 {vddd} 25n 1n 1n 49n 100n)
+* 10 MHz, 1 ns edges, from 1 us before PD falls: the chip's clock starts once VDD is up, and the
+* sequencer is held in reset under PD either way
+Vclk   clk_src 0 pulse(0 {vddd} 10.025u 1n 1n 49n 100n)
 Rclk   clk_src CLK 1k
 Xdut   VDD VDDD 0 PD CLK RST_N VREF READY descurve
 Cload  VREF 0 2p
