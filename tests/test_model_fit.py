@@ -162,3 +162,36 @@ class Comparison(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BenchScript(unittest.TestCase):
+    def setUp(self):
+        sys.path.insert(0, str(ROOT / "bench"))
+        import model
+        self.model = model
+
+    def test_counts_from_the_rtl(self):
+        self.assertEqual(self.model.rtl_counts(str(ROOT / "rtl/descurve_seq.sv"))["N_FC"], 52)
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "seq.sv", "module m #(parameter int N_KICK = 16) ();\nendmodule\n")
+            with self.assertRaises(SystemExit):
+                self.model.rtl_counts(path)
+
+    def test_deck_swaps_its_include_and_counts(self):
+        with tempfile.TemporaryDirectory() as folder:
+            template = write(folder, "t.spice", "* title\n.include ip/analog.spice\n.param n_fc = 1\nR1 a 0 1\n")
+            deck = self.model.compose(template, "h.spice", "c.spice", "* wrapper\n", -40.0, {"n_fc": 52})
+            lines = deck.splitlines()
+            self.assertEqual(lines[:4], ["* title", ".include h.spice", ".temp -40.0", ".include c.spice"])
+            self.assertIn(".param n_fc = 52", lines)
+            self.assertNotIn(".include ip/analog.spice", lines)
+            bare = write(folder, "u.spice", "* title\nR1 a 0 1\n")
+            with self.assertRaises(SystemExit):
+                self.model.compose(bare, "h.spice", "c.spice", "", 27.0)
+
+    def test_no_environment_fails(self):
+        import subprocess
+        result = subprocess.run([sys.executable, str(ROOT / "bench/model.py")], cwd=ROOT, capture_output=True,
+                                text=True, env={"PATH": "/usr/bin:/bin"}, timeout=30)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("SIGNOFF_DIR", result.stderr)
