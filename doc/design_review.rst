@@ -146,9 +146,9 @@ gives the figures. No limit of the specification was eased.
    * - D5
      - At fast_hot the MP replica preset lifted VREF to 1.45 V before READY, past what a regulator on the 1.32 V core rail may follow.
      - high
-     - The preset's replica resistor is rppd like the core's, so the preset follows the core's current; KICK lasts 16 cycles so the OTA's bias is settled when the preset lets go.
-     - wake (vref_peak_v at most 1.26 V, a project row); make crossings
-     - met at the three corners, extracted core; missed at the 3.6 V cold crossings (1.42 V), listed in signoff/pending
+     - The replica's current comes from a delta-VBE cell of npn13G2 (PTAT over rppd like the core's, free of VDD), in place of the resistor whose current followed VDD and missed at the 3.6 V cold crossings (1.42 V); KICK lasts 16 cycles so the OTA's bias is settled when the preset lets go.
+     - wake (vref_peak_v at most 1.26 V, a project row); make crossings; doc/attempts/vref_peak_v.md
+     - met at the three corners and at the 3.6 V cold crossings, extracted core (the crossings by the wake bench alone)
    * - D6
      - The switch across Rf opened for one cycle between KICK and FC; at slow_cold VBG jumped 269 mV.
      - medium

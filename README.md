@@ -35,7 +35,7 @@ stock OpenROAD flow to a routed block.
 | descurve_ota | ip/ota.spice | folded cascode, PMOS input pair sized for offset (0.41 mV sigma), 3.5 pF from VG to VDD | 1.6 uA |
 | descurve_kuijk | ip/kuijk.spice | MP, Kuijk core (Q1 one tile of 16 npn13G2, Q2 eight tiles), Rinj, Rf and Cf | 9-10 uA (MP) |
 | descurve_nl | ip/nl.spice | piecewise curvature generator, k = 1/4, output mirror 2:5, crossover about 38 °C | 2.5 uA |
-| descurve_startup | ip/startup.spice | PD-gated injection into the bias cell and the core, bounded preset of VG | 0.5 uA, 20 uA during KICK |
+| descurve_startup | ip/startup.spice | PD-gated injection into the bias cell and the core, bounded preset of VG from a delta-VBE cell | 0.5 uA, 25 uA during KICK |
 | descurve_ctrl | ip/ctrl.spice | level shifters from VDDD, VBG pull-down, fast-charge switch across Rf | 0 static |
 
 ip/core.spice joins kuijk, ota and nl into descurve_core, the drawn cell, whose pins VG_OTA and
@@ -58,25 +58,27 @@ to Metal4 (the figure Magic extracts for the core's channel), 20 um for a node i
 
 Every figure is from `signoff run signoff/descurve.toml` (and signoff/core.toml for core_tc_ppm) in
 one whole CI run (`bash .ci/run` on a clean clone, 37 minutes on 8 cores), on the extracted core with
-the other blocks as schematics with wire loads, unless the row says otherwise. Corners: tt (3.3 V, 27 °C), slow_cold (ss, wcs passives and bipolars, 3.0 V,
+the other blocks as schematics with wire loads, unless the row says otherwise. Rows whose run is
+`signoff sim` were run again, one bench at a time on the extracted core, after the VG preset's
+current changed (doc/failures.md); the CI run predates that change. Corners: tt (3.3 V, 27 °C), slow_cold (ss, wcs passives and bipolars, 3.0 V,
 -40 °C), fast_hot (ff, bcs, 3.6 V, 125 °C). The worst corner is named.
 
 | row | limit | figure | where | source | run |
 |---|---|---|---|---|---|
-| vref_typ_v | 1.19-1.21 V | 1.2020 V | tt | extracted core | signoff run |
-| vref_v | 1.176-1.224 V | 1.1965-1.2059 V | fast_hot, slow_cold | extracted core | signoff run |
+| vref_typ_v | 1.19-1.21 V | 1.2019 V | tt | extracted core | signoff sim |
+| vref_v | 1.176-1.224 V | 1.1965-1.2056 V | fast_hot, slow_cold | extracted core | signoff sim |
 | tc_ppm | at most 60 ppm/°C | 22.6 | slow_cold | extracted core | signoff run |
 | tc_typ_ppm (stretch) | at most 15 ppm/°C | 5.46 | tt | extracted core | signoff run |
 | core_tc_ppm | at most 60 ppm/°C | 22.6 | slow_cold | extracted core, the one listed cell | signoff run signoff/core.toml |
 | vref_sigma_mv | at most 12 mV | 10.9 | tt, 40 samples | extracted core | signoff run |
-| wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff run |
-| ready_error_mv | at most 2 mV | 0.75 | slow_cold | extracted core | signoff run |
-| idd_active_ua | at most 30 uA | 19.4 | tt | extracted core | signoff run |
-| idd_pd_na | at most 100 nA | 7.67 | fast_hot, 125 °C | extracted core | signoff run |
-| pd_vref_mv | at most 5 mV | 0.006 | fast_hot, 125 °C | extracted core | signoff run |
+| wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff sim |
+| ready_error_mv | at most 2 mV | 1.13 | slow_cold | extracted core | signoff sim |
+| idd_active_ua | at most 30 uA | 19.4 | tt | extracted core | signoff sim |
+| idd_pd_na | at most 100 nA | 8.22 | fast_hot, 125 °C | extracted core | signoff sim |
+| pd_vref_mv | at most 5 mV | 0.006 | fast_hot, 125 °C | extracted core | signoff sim |
 | psrr_db | at least 45 dB | 68.9 | fast_hot | extracted core | signoff run |
 | pm_deg | at least 45° | 64.4 | slow_cold, FC high | extracted core | signoff run |
-| startup_vref_v | 1.176-1.224 V | 1.1965-1.2056 V | fast_hot, slow_cold | extracted core | signoff run |
+| startup_vref_v | 1.176-1.224 V | 1.1965-1.2056 V | fast_hot, slow_cold | extracted core | signoff sim |
 | model_err_mv | at most 1 mV | not built | | | |
 | seq_failures, seq_reset_x | 0 | 0, 0 | 3.0-3.6 V, -40 to 125 °C in the model | RTL in Icarus | signoff sim seq |
 | flow_violations | 0 | 0 | | routed sequencer | signoff sim, flow |
@@ -99,16 +101,16 @@ The curvature correction and the project's own rows:
 | inl_room_na, I_NL at 25 °C | at most 20 nA | 0.004 | fast_hot | extracted core | signoff run |
 | nl_loop_gain | at most 0.2 | 0.149 | fast_hot | nl schematic alone (block bench) | signoff run |
 | flat_point_v, unshunted core | 1.03-1.07 V | 1.042 | tt | npn13G2 tiles, schematic (block bench) | signoff run |
-| vref_peak_v, VREF from PD falling to READY | at most 1.26 V | 1.227 | tt | extracted core | signoff run |
+| vref_peak_v, VREF from PD falling to READY | at most 1.26 V | 1.227 | slow_cold | extracted core | signoff sim |
 | startup_mc_v, 40 mismatch samples | 1.0-1.4 V | 1.177-1.236 | tt | extracted core | signoff run |
-| startup_fc_v, FC high, KICK low | 1.176-1.224 V | 1.2059 | slow_cold | extracted core | signoff run |
-| powerup_wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff run |
-| powerup_ready_error_mv | at most 2 mV | 0.78 | slow_cold | extracted core | signoff run |
-| rewake_wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff run |
-| rewake_ready_error_mv | at most 2 mV | 0.76 | slow_cold | extracted core | signoff run |
-| float_mv | at most 500 mV | 275 | slow_cold | extracted core | signoff run |
-| float_idd_vss_na, float_idd_vdd_na | at most 100 nA | 7.49 | fast_hot | extracted core | signoff run |
-| pd_bias_rail_mv | at most 50 mV | 0.0003 | fast_hot | extracted core | signoff run |
+| startup_fc_v, FC high, KICK low | 1.176-1.224 V | 1.2059 | slow_cold | extracted core | signoff sim |
+| powerup_wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff sim, slow_cold only |
+| powerup_ready_error_mv | at most 2 mV | 1.14 | slow_cold | extracted core | signoff sim, slow_cold only |
+| rewake_wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff sim, slow_cold only |
+| rewake_ready_error_mv | at most 2 mV | 1.12 | slow_cold | extracted core | signoff sim, slow_cold only |
+| float_mv | at most 500 mV | 275 | slow_cold | extracted core | signoff sim |
+| float_idd_vss_na, float_idd_vdd_na | at most 100 nA | 8.03 | fast_hot | extracted core | signoff sim |
+| pd_bias_rail_mv | at most 50 mV | 0.0003 | fast_hot | extracted core | signoff sim |
 
 nl_loop_gain and flat_point_v are block benches on the leaf schematics (descurve_nl with an ideal
 I_PTAT source, the npn13G2 tiles alone); the core is extracted as one cell, so they have no
@@ -249,7 +251,7 @@ wake restarts from IDLE and READY rises 78 edges after the code, one fewer than 
 
 | record | command | file | result |
 |---|---|---|---|
-| each block's shortest bench at six crossing corners | `make crossings` | doc/crossings.md | vref_peak_v missed at 3.6 V and -40 °C (1.418 V at fast_cold), listed; every other row met |
+| each block's shortest bench at six crossing corners | `make crossings` | doc/crossings.md | every row met; vref_peak_v at 3.6 V and -40 °C (1.220 V worst) from the wake bench run again after the preset change |
 | VREF over 200 mismatch samples, TC over 30 at tt and slow_cold | `make mismatch_long` | doc/mismatch.md | sigma 9.75 mV; untrimmed TC above 60 ppm/°C in 2 of 30 samples at tt and 4 of 30 at slow_cold |
 
 ## Pins
@@ -297,11 +299,11 @@ transients with the sequencer's clock (wake, powerup, rewake) at three corners.
 | signoff/ | the locked limits, the two configurations, the pending list |
 | long/ | the crossing and mismatch configurations and scripts that CI does not run |
 | tests/ | unit tests of the measurement scripts, the decks' measurements, the rule check and seq.sh; planted faults |
-| doc/ | design review, design failures, records, plots |
+| doc/ | design review, design failures, attempt records, records, plots |
 | .ci/run | CI |
 
 ## Pending
 
 signoff/pending lists every row not met and every part not built yet, and CI prints it. At this
-commit it holds the model and its row, the planted circuit fault that comes with the model, the
-datasheet, and the VREF peak before READY at the 3.6 V cold crossings.
+commit it holds the model and its row, the planted circuit fault that comes with the model, and
+the datasheet.

@@ -123,5 +123,16 @@ The schematic peaked at 1.203 V, the extracted core at 1.262 V, 3.6 us after PD 
 - Cause: the VG preset's current is (VDD - VSG)/R, a third higher at 3.6 V than at 3.0 V, while the
   core's own current is PTAT and lowest when cold, so MP carries about 40 % more than the core
   needs during KICK.
-- Fix: not made yet. A preset current mirrored from the bias cell (PTAT over rppd, like the core's,
-  and free of VDD) is the mend; the case stands in signoff/pending (crossing_vref_peak).
+- Fix: the replica's current comes from a delta-VBE cell of npn13G2 in the start-up cell (2 against
+  32 devices over 2.56 kohm, a fifth of it rsil). The replica feeds 3/8 of the current back into
+  the cell, so once MP runs the loop alone sets it, PTAT over the core's resistor type and free of
+  VDD. With KICK held high it is 0.93-0.96 of twice MP's current at eight corners, against
+  0.73-1.49 for the resistor (operating points of the schematic analog part from a deck outside
+  the benches; tt did not converge there).
+- A feed from VDD starts the cell while the dead detector reads dead. An NMOS cascode holds the
+  array's collectors at one VBE, since at 2-3 V of VCE npn13G2's avalanche current made the preset
+  follow VDD again. The rsil fifth matches the preset's slope to the core's over temperature.
+- A mirror of the bias cell's SU line was tried first and missed at fast_cold (1.320 V), because
+  the bias cell is still being started while the preset needs it (doc/attempts/vref_peak_v.md).
+- vref_peak_v is now 1.201 V at fast_cold and 1.220 V at slow_cold_high (extracted core, the wake
+  bench alone, doc/crossings.md).
