@@ -4,7 +4,10 @@ Design review
 The plan was reviewed twice by reading, before design work: once for ordinary operation, limits
 and mode changes, and budgets (R1-R9), and once more against the specification (C1-C5). The landed
 first cut was then read as a design review and run at six crossing corners and over 200 mismatch
-samples (D1-D8). Each finding below was worked through a concrete case; the fix is in the design or
+samples (D1-D8). The start-up's new preset current (a delta-VBE cell in place of a resistor, after
+the 3.6 V cold crossings missed vref_peak_v) was reviewed again by reading and by short schematic
+transients at nine corners, with and without the core alive at KICK and over 20 mismatch seeds
+(E1-E2); every other case worked there held. Each finding below was worked through a concrete case; the fix is in the design or
 its benches, the fifth column names the bench or run that covers it, and the README's results table
 gives the figures. No limit of the specification was eased.
 
@@ -167,3 +170,18 @@ gives the figures. No limit of the specification was eased.
      - The pins table requires PD high or RST_N low until VDD reaches 3.0 V; a READY that follows the start-up's dead detector is a mode beyond the specification.
      - powerup, powerup_order (recorded)
      - met for the pins table's order
+   * - E1
+     - The preset's 2-against-32 npn13G2 pair has a sigma of about 1.9 mV (4 % of the preset
+       current). Over 20 seeds at slow_cold_high VREF peaks at 1.241 V at worst, mean plus three
+       sigma 1.253 V; a -9 mV pair offset at slow_cold gives 1.256 V (schematic).
+     - low
+     - None now. 4 against 64 devices would halve the sigma at the same density ratio.
+     - not covered: the wake benches run no mismatch
+     - open, margin 3.7 sigma
+   * - E2
+     - doc/crossings.md keeps the resistor preset's wake figures at slow_hot, fast_hot_low and
+       ff_wcs; the schematic with the new preset peaks at 1.211, 1.197 and 1.211 V there.
+     - low
+     - Rerun the wake bench at those crossings on the extracted core.
+     - make crossings
+     - open, record only

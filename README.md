@@ -56,76 +56,42 @@ to Metal4 (the figure Magic extracts for the core's channel), 20 um for a node i
 
 ## Results
 
-Every figure is from `signoff run signoff/descurve.toml` (and signoff/core.toml for core_tc_ppm) in
-one whole CI run (`bash .ci/run` on a clean clone, 37 minutes on 8 cores), on the extracted core with
-the other blocks as schematics with wire loads, unless the row says otherwise. Rows whose run is
-`signoff sim` were run again, one bench at a time on the extracted core, after the VG preset's
-current changed (doc/failures.md); the CI run predates that change. Corners: tt (3.3 V, 27 °C), slow_cold (ss, wcs passives and bipolars, 3.0 V,
--40 °C), fast_hot (ff, bcs, 3.6 V, 125 °C). The worst corner is named.
+doc/datasheet.md is the datasheet: every row with its limit, worst figure, corner and source, the
+curvature figures with I_NL on and off, the wake-up, power-down, supply rejection, layout and the
+model. Its figures come from `signoff run signoff/descurve.toml --release` at commit 40d70bd
+(SIGNOFF PASS, 34 of 34 rows, 27 minutes on 8 cores) and `signoff run signoff/core.toml` beside it
+(SIGNOFF PASS). The specification's rows from that run:
 
-| row | limit | figure | where | source | run |
+| row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| vref_typ_v | 1.19-1.21 V | 1.2019 V | tt | extracted core | signoff sim |
-| vref_v | 1.176-1.224 V | 1.1965-1.2056 V | fast_hot, slow_cold | extracted core | signoff sim |
-| tc_ppm | at most 60 ppm/°C | 22.6 | slow_cold | extracted core | signoff run |
-| tc_typ_ppm (stretch) | at most 15 ppm/°C | 5.46 | tt | extracted core | signoff run |
-| core_tc_ppm | at most 60 ppm/°C | 22.6 | slow_cold | extracted core, the one listed cell | signoff run signoff/core.toml |
-| vref_sigma_mv | at most 12 mV | 10.9 | tt, 40 samples | extracted core | signoff run |
-| wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff sim |
-| ready_error_mv | at most 2 mV | 1.13 | slow_cold | extracted core | signoff sim |
-| idd_active_ua | at most 30 uA | 19.4 | tt | extracted core | signoff sim |
-| idd_pd_na | at most 100 nA | 8.22 | fast_hot, 125 °C | extracted core | signoff sim |
-| pd_vref_mv | at most 5 mV | 0.006 | fast_hot, 125 °C | extracted core | signoff sim |
-| psrr_db | at least 45 dB | 68.9 | fast_hot | extracted core | signoff run |
-| pm_deg | at least 45° | 64.4 | slow_cold, FC high | extracted core | signoff run |
-| startup_vref_v | 1.176-1.224 V | 1.1965-1.2056 V | fast_hot, slow_cold | extracted core | signoff sim |
-| model_err_mv | at most 1 mV | not built | | | |
-| seq_failures, seq_reset_x | 0 | 0, 0 | 3.0-3.6 V, -40 to 125 °C in the model | RTL in Icarus | signoff sim seq |
-| flow_violations | 0 | 0 | | routed sequencer | signoff sim, flow |
-| flow_setup_slack_ns | at least 0 ns | 68.78 | slow, recovery of RST_N | routed sequencer | signoff sim, flow |
-| flow_hold_slack_ns | at least 0 ns | 0.134 | fast, removal of PD | routed sequencer | signoff sim, flow |
+| tc_ppm | at most 60 ppm/°C | 22.6 | slow_cold | extracted core | signoff run --release |
+| core_tc_ppm | at most 60 ppm/°C | 22.6 | slow_cold | extracted core, the drawn cell | signoff run signoff/core.toml |
+| tc_typ_ppm (stretch) | at most 15 ppm/°C | 5.46 | tt | extracted core | signoff run --release |
+| vref_typ_v | 1.19-1.21 V | 1.2019 | tt | extracted core | signoff run --release |
+| vref_sigma_mv | at most 12 mV | 10.89 | tt, 40 samples | extracted core | signoff run --release |
+| wake_us | at most 10 us | 7.826 | slow_cold | extracted core, sequencer in d_cosim | signoff run --release |
+| ready_error_mv | at most 2 mV | 1.13 | slow_cold | extracted core, sequencer in d_cosim | signoff run --release |
+| idd_active_ua | at most 30 uA | 19.4 | tt | extracted core | signoff run --release |
+| idd_pd_na | at most 100 nA | 8.22 | fast_hot, 125 °C | extracted core | signoff run --release |
+| psrr_db | at least 45 dB | 72.1 | fast_hot | extracted core | signoff run --release |
+| pm_deg | at least 45° | 64.4 | slow_cold, FC high | extracted core | signoff run --release |
+| model_err_mv | at most 1 mV | 0.278 | slow_cold | model against extracted core | signoff run --release |
+| seq_failures, seq_reset_x | 0 | 0, 0 | none applies | RTL and model in Icarus | signoff run --release |
+| flow_violations | 0 | 0 | | routed sequencer | signoff run --release |
+| flow_setup_slack_ns, flow_hold_slack_ns | at least 0 ns | 68.78, 0.134 | slow, fast Liberty | routed sequencer | signoff run --release |
 
-The extracted PSRR is 83 dB at tt against 50 dB on the schematic. Magic's netlist couples VDD to VA
-and VB by about 58 fF each (the routing channel), and the unequal impedances at VA and VB turn that
-into an input that cancels most of the OTA's own supply error. The schematic's 50 dB is the figure
-without that help.
-
-The curvature correction and the project's own rows:
-
-| row | limit | figure | where | source | run |
-|---|---|---|---|---|---|
-| bow_typ_mv, corrected bow | at most 2 mV | 1.08 mV | tt | extracted core | signoff run |
-| bow_nonl_typ_mv, INL_SINK on VSS (stretch) | at most 3 mV | 2.08 mV | tt | extracted core | signoff run |
-| tc_nonl_ppm, INL_SINK on VSS (stretch) | at most 60 ppm/°C | 10.5, 14.1, 19.1 | tt, slow_cold, fast_hot | extracted core | signoff run |
-| inl_hot_na, I_NL at 125 °C | 500-1500 nA | 701-872 | slow_cold to fast_hot | extracted core | signoff run |
-| inl_room_na, I_NL at 25 °C | at most 20 nA | 0.004 | fast_hot | extracted core | signoff run |
-| nl_loop_gain | at most 0.2 | 0.149 | fast_hot | nl schematic alone (block bench) | signoff run |
-| flat_point_v, unshunted core | 1.03-1.07 V | 1.042 | tt | npn13G2 tiles, schematic (block bench) | signoff run |
-| vref_peak_v, VREF from PD falling to READY | at most 1.26 V | 1.227 | slow_cold | extracted core | signoff sim |
-| startup_mc_v, 40 mismatch samples | 1.0-1.4 V | 1.177-1.236 | tt | extracted core | signoff run |
-| startup_fc_v, FC high, KICK low | 1.176-1.224 V | 1.2059 | slow_cold | extracted core | signoff sim |
-| powerup_wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff sim, slow_cold only |
-| powerup_ready_error_mv | at most 2 mV | 1.14 | slow_cold | extracted core | signoff sim, slow_cold only |
-| rewake_wake_us | at most 10 us | 7.83 | slow_cold | extracted core | signoff sim, slow_cold only |
-| rewake_ready_error_mv | at most 2 mV | 1.12 | slow_cold | extracted core | signoff sim, slow_cold only |
-| float_mv | at most 500 mV | 275 | slow_cold | extracted core | signoff sim |
-| float_idd_vss_na, float_idd_vdd_na | at most 100 nA | 8.03 | fast_hot | extracted core | signoff sim |
-| pd_bias_rail_mv | at most 50 mV | 0.0003 | fast_hot | extracted core | signoff sim |
-
-nl_loop_gain and flat_point_v are block benches on the leaf schematics (descurve_nl with an ideal
-I_PTAT source, the npn13G2 tiles alone); the core is extracted as one cell, so they have no
-extracted counterpart.
-
-The wake-up at tt, from the same CI run: PD falls at 2 us, KICK runs for 1.6 us from 0.23 us after
-it, FC from KICK's last cycle (1.73 us) to 7.03 us, and READY rises 7.83 us after PD falls. The
-untrimmed sigma of 10.9 mV over CI's 40 samples is 9.75 mV over 200 (doc/mismatch.md).
+The planted faults were caught in those runs: fault_circuit_model (one output-mirror diode of the
+curvature generator wired as an output) by inl_hot_na at 2226-2753 nA, fault_logic (READY left out
+of the sequencer's reset) by seq_failures at 104, fault_layout by LVS and fault_circuit (R3 one unit
+short) by core_tc_ppm.
 
 ## Curves
 
-`make datasheet_plots` draws the datasheet's four figures into doc/ with doc/plot_datasheet.py,
-from the run folders of a whole `signoff run signoff/descurve.toml` (build/signoff/descurve/spec).
-The benches write their curves there with wrdata. The script reads every file before it draws, and
-stops with an error and no figure when a file, a column or a number is missing or unreadable.
+`make datasheet_plots` draws the datasheet's four figures into doc/ with doc/plot_datasheet.py from
+the run folders of a whole `signoff run signoff/descurve.toml` (build/signoff/descurve/spec). The
+benches write their curves there with wrdata, only where they print their figures, so a run that
+fails its guard leaves no curve. The script reads every file before it draws, and stops with an
+error and no figure when a file, a column or a number is missing or unreadable.
 
 | figure | bench | run folders | files |
 |---|---|---|---|
@@ -134,44 +100,12 @@ stops with an error and no figure when a file, a column or a number is missing o
 | doc/psrr.png | psrr | tt, slow_cold, fast_hot | psrr_curve |
 | doc/loop.png | loop | tt, slow_cold, fast_hot | loop_fc_low, loop_fc_high |
 
-A bench writes its curve only where it prints its figures, so a run that fails its guard leaves no
-curve. The loop curves are T from Tian's probe, computed in the deck as bench/tian.py computes it.
-The four figures are not drawn yet at this commit. They come from the next whole sign-off run.
-
-![VREF against temperature](doc/vref_temperature.png)
-
-![Wake-up at tt and slow_cold](doc/wake.png)
-
-![Supply rejection](doc/psrr.png)
-
-![Loop gain](doc/loop.png)
-
 ## Layout
 
-descurve_core is 439 × 170 um (74,549 um², as signoff measures it). From left to right: the 3×3 emitter array (Q1 the centre
-tile, Q2 the eight around it, a ring of 52 dummies) with the curvature generator and its Q3 replica
-beside it, the resistor array (781 units in 11 rows of 71, R1/R2 and R4/R5 interleaved in pairs of
-columns about the centre, R3 and Rinj in the middle, a dummy at both ends of every row), and the OTA
-with the pass device, Rf and the two MIM capacitors over it. Every part brings its nets to the bottom
-edge, and a Metal3 stub runs from each to its Metal4 track in the channel below, where the ports are
-labelled at the left edge.
-
-![descurve_core](doc/core_layout.png)
-
-`make picture` draws doc/core_layout.png from build/layout/descurve_core.gds.
-
-| step | command | result |
-|---|---|---|
-| draw | `make layout` (`klayout -zz -r layout/core.py`) | build/layout/descurve_core.gds |
-| DRC, LVS | `signoff run signoff/core.toml` | zero errors; 997 devices and 15 ports match |
-| extraction | `make extracted` | build/extracted/descurve_core_sim.spice |
-| LU.b and wide-line spacing | `make rules` (layout/rules.py) | 0 and 0 |
-
-The sign-off simulates the project's own extraction: Magic's netlist through layout/sim_netlist.py,
-which puts the schematic's selft=0 on every npn13G2 (Magic drops instance parameters), leaves out the
-80 dummies, and removes the 805 resistor bodies that Magic writes as nodes that only capacitors touch,
-by the star-mesh transform, which keeps every other net's behaviour exactly (2.73 of Magic's 4.32 pF
-remain, all of it between real nets).
+`make layout` draws descurve_core (439 × 170 um) with layout/core.py, `make extracted` takes Magic's
+netlist through signoff and layout/sim_netlist.py (selft=0 on every npn13G2, dummies dropped, the
+resistor bodies' capacitor-only nodes removed by an exact star-mesh transform), and `make picture`
+draws doc/core_layout.png. The datasheet describes the floorplan.
 
 ## Sequencer flow
 
@@ -301,6 +235,7 @@ make flow             # the sequencer through the stock OpenROAD flow, three fig
 make seq              # the sequencer's Icarus bench and reset test, prints failures and unknown_outputs
 make test             # builds, runs the unit tests, the rule check and signoff run on every configuration in signoff/
 make datasheet_plots  # after a whole signoff run, the four curves into doc/
+make model_params     # after a whole signoff run, the model's three parameter files into model/params/
 ```
 
 Both need ngspice (with d_cosim), Verilator, KLayout with its Python module, Magic and Netgen,
@@ -318,7 +253,8 @@ transients with the sequencer's clock (wake, powerup, rewake) at three corners.
 | ip/ | one block a file, hand-written SPICE; ip/resistor_units.spice is generated by ip/resistor_units.py |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | flow/ | the sequencer's OpenROAD flow: run.sh, config.mk, the SDC, its Tcl steps, figures.py, picture.py |
-| bench/ | ngspice decks, one a bench, and their two measurement scripts; the sequencer's Icarus bench, reset test and seq.sh |
+| bench/ | ngspice decks, one a bench, and their measurement scripts; the model bench (model.py and its three decks, model_points_tb.sv); the sequencer's Icarus bench, reset test and seq.sh |
+| model/ | the real-number model, its fit and comparison (fit.py), one parameter file a corner (params/, copied from a sign-off run by `make model_params`) |
 | layout/ | core.py (the drawing), rules.py (LU.b and wide-line spacing), sim_netlist.py, the extraction configuration, picture.py |
 | signoff/ | the locked limits, the two configurations, the pending list |
 | long/ | the crossing and mismatch configurations and scripts that CI does not run |
@@ -329,5 +265,5 @@ transients with the sequencer's clock (wake, powerup, rewake) at three corners.
 ## Pending
 
 signoff/pending lists every row not met and every part not built yet, and CI prints it. At this
-commit it holds the model and its row, the planted circuit fault that comes with the model, and
-the datasheet.
+commit it is empty: every row of both configurations is met and every part of the specification
+is built. What the runs do not check is listed at the end of the datasheet.

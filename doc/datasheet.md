@@ -1,0 +1,288 @@
+# descurve datasheet
+
+descurve is a 1.2 V bandgap reference macro on IHP SG13G2 for the regulators and the thermal ADC
+of an accelerator SoC. The analog part runs from the 3.0-3.6 V I/O rail on sg13_hv devices with
+npn13G2 junctions. A Kuijk core with an 8:1 emitter ratio sets the reference, and a piecewise
+curvature generator sinks a current from the core's output leg above a crossover of about 38 °C,
+so the range splits into two first-order segments. VREF holds within 60 ppm/°C from -40 to 125 °C,
+untrimmed, at every corner. The chip's power manager gates the macro with PD. A SystemVerilog
+sequencer on the 1.08-1.32 V core rail wakes it in under 8 us and raises READY once VREF is within
+2 mV of its final value.
+
+Every figure below names its source (extracted core, schematic, model, RTL or routed block) and the
+run that made it. The figures come from one run at commit 40d70bd:
+`signoff run signoff/descurve.toml --release`, whose last line was `SIGNOFF PASS descurve: 4 passed;
+not applicable: logic, liberty, arcs, reference, rebuilt` (34 of 34 rows, 27 minutes on 8 cores), and
+`signoff run signoff/core.toml` beside it (SIGNOFF PASS). "Extracted core" means the core from Magic's
+netlist of the drawn cell, with bias, start-up and control as schematics with wire loads.
+
+## Block diagram
+
+```
+ VDD 3.0-3.6 V (sg13_hv, npn13G2, rppd)                          VDDD 1.08-1.32 V (sg13g2 cells)
+ +-------------------------------------------------------------+  +---------------------------+
+ | ctrl: level shifters PD/KICK/FC -> PD_HV PDB_HV KICK_HV,     |<-+ seq                       |<- CLK
+ |       fc_hv = FC or PD or KICK, pull-down on VBG            |  |  PD/RST_N sync, KICK, FC, |<- RST_N
+ |                                                             |  |  settle count, READY      |<- PD
+ | bias --VBP VBN VCP VCN--> [core: ota --VG--> MP -> VBG       |  +------------+--------------+
+ |   ^ SU                       Rinj -> INL, R1..R5, Q1, Q2   ] |               +--> READY
+ |   +---- startup (ISNS, KICK_HV, preset of VG)              |
+ |        [core: nl, k*I(IMP) against VBE3/Rctat -> INL]       |  VBG -Rf- VREF, Cf --> load
+ +-------------------------------------------------------------+
+```
+
+The core (Kuijk core, OTA, pass device MP, filter and curvature generator) is drawn and extracted.
+Bias, start-up and control are schematics with estimated wire loads.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| junction temperature | -40 | 27 | 125 | °C |
+| CLK frequency | | 10 | 10 | MHz |
+| VREF load | | | 2 | pF |
+
+The sign-off corners are tt (3.3 V, VDDD 1.2 V, 27 °C), slow_cold (ss devices, wcs passives and
+bipolars, 3.0 V, 1.08 V, -40 °C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 °C).
+
+## Pins
+
+| pin | domain | direction | function |
+|---|---|---|---|
+| VDD, VSS | 3.0-3.6 V | supply | analog supply and ground |
+| VDDD | 1.08-1.32 V | supply | sequencer, level-shifter inputs, READY driver |
+| PD | VDDD logic | in | high: every analog branch off, sequencer in reset, VREF pulled to VSS |
+| CLK | VDDD logic | in | 10 MHz sequencer clock |
+| RST_N | VDDD logic | in | active-low asynchronous reset of the sequencer |
+| VREF | analog | out | 1.2 V, up to 2 pF |
+| READY | VDDD logic | out | high once VREF is within 2 mV of its final value, low in PD or reset |
+
+Power-up order:
+1. VDDD up first, or with VDD. The level shifters take PD from it.
+2. PD high (or RST_N low) while VDD ramps, and until VDD has reached 3.0 V.
+3. PD low. READY follows after the wake-up below.
+
+The sequencer counts clock cycles and knows nothing of VDD. A wake started while VDD still ramps
+raises READY with VREF far from its value (bench powerup_order: READY at 1.41 V of VDD with VREF at
+82 mV).
+
+## Electrical characteristics
+
+Worst over the three corners unless the corner column names one. A project row is one the
+design added beside the specification's; a stretch row gates nothing.
+
+| row | limit | worst | corner | all corners | source |
+|---|---|---|---|---|---|
+| tc_ppm, box method, -40 to 125 °C at 3.3 V | at most 60 ppm/°C | 22.6 | slow_cold | 5.46-22.6 | extracted core |
+| core_tc_ppm, the drawn cell alone (signoff/core.toml) | at most 60 ppm/°C | 22.6 | slow_cold | 5.46-22.6 | extracted core |
+| tc_typ_ppm (stretch) | at most 15 ppm/°C | 5.46 | tt | | extracted core |
+| vref_typ_v, settled after wake-up | 1.19-1.21 V | 1.2019 | tt | | extracted core |
+| vref_v, settled after wake-up | 1.176-1.224 V | 1.1965, 1.2056 | fast_hot, slow_cold | | extracted core |
+| vref_sigma_mv, 27 °C, 40 fixed-seed samples | at most 12 mV | 10.89 | tt | | extracted core |
+| wake_us, PD falling to READY | at most 10 us | 7.826 | slow_cold | 7.826 at each | extracted core, sequencer in d_cosim |
+| ready_error_mv, VREF from READY to the end | at most 2 mV | 1.132 | slow_cold | 0.090-1.132 | extracted core, sequencer in d_cosim |
+| idd_active_ua | at most 30 uA | 19.37 | tt | | extracted core |
+| idd_pd_na, -40, 27 and 125 °C | at most 100 nA | 8.22 | fast_hot, 125 °C | 0.22-8.22 | extracted core |
+| pd_vref_mv | at most 5 mV | 0.006 | fast_hot, 125 °C | | extracted core |
+| psrr_db at 10 kHz | at least 45 dB | 72.1 | fast_hot | 72.1-83.4 | extracted core |
+| pm_deg, FC high and low | at least 45° | 64.4 | slow_cold, FC high | 64.4-85.8 | extracted core |
+| startup_vref_v, slow VDD ramp, no kick | 1.176-1.224 V | 1.1965, 1.2056 | fast_hot, slow_cold | | extracted core |
+| model_err_mv, seven temperatures | at most 1 mV | 0.278 | slow_cold | 0.200-0.278 | model against extracted core |
+| seq_failures | 0 | 0 | none applies | | RTL and model in Icarus |
+| seq_reset_x | 0 | 0 | none applies | | RTL in Icarus |
+| flow_violations | 0 | 0 | | | routed sequencer |
+| flow_setup_slack_ns, 5 % derate | at least 0 ns | 68.78 | slow Liberty, RST_N recovery | | routed sequencer |
+| flow_hold_slack_ns, 5 % derate | at least 0 ns | 0.134 | fast Liberty, PD removal | | routed sequencer |
+| inl_hot_na, I_NL at 125 °C (project) | 500-1500 nA | 701 | slow_cold | 701-872 | extracted core |
+| inl_room_na, I_NL at 25 °C (project) | at most 20 nA | 0.004 | fast_hot | | extracted core |
+| bow_typ_mv, with I_NL (project) | at most 2 mV | 1.08 | tt | | extracted core |
+| bow_nonl_typ_mv, without I_NL (stretch) | at most 3 mV | 2.07 | tt | | extracted core |
+| tc_nonl_ppm, without I_NL (stretch) | at most 60 ppm/°C | 19.1 | fast_hot | 10.5-19.1 | extracted core |
+| nl_loop_gain, I_NL's self-loop (project) | at most 0.2 | 0.150 | fast_hot | | nl schematic alone |
+| flat_point_v, unshunted core (project) | 1.03-1.07 V | 1.042 | tt | | npn13G2 tiles, schematic |
+| startup_mc_v, 40 mismatch samples (project) | 1.0-1.4 V | 1.177-1.236 | tt | | extracted core |
+| startup_fc_v, FC high, no kick (project) | 1.176-1.224 V | 1.2059 | slow_cold | | extracted core |
+| vref_peak_v, PD falling to READY (project) | at most 1.26 V | 1.227 | slow_cold | 1.207-1.227 | extracted core, sequencer in d_cosim |
+| powerup_wake_us, after a 10 us VDD ramp (project) | at most 10 us | 7.826 | slow_cold | | extracted core, sequencer in d_cosim |
+| powerup_ready_error_mv (project) | at most 2 mV | 1.135 | slow_cold | 0.090-1.135 | extracted core, sequencer in d_cosim |
+| rewake_wake_us, PD raised during FC (project) | at most 10 us | 7.826 | slow_cold | | extracted core, sequencer in d_cosim |
+| rewake_ready_error_mv (project) | at most 2 mV | 1.122 | slow_cold | 0.090-1.122 | extracted core, sequencer in d_cosim |
+| float_mv, PD, every node drawn to a rail (project) | at most 500 mV | 275 | slow_cold | | extracted core |
+| float_idd_vss_na, float_idd_vdd_na (project) | at most 100 nA | 8.03 | fast_hot | | extracted core |
+| pd_bias_rail_mv (project) | at most 50 mV | 0.0003 | fast_hot, 125 °C | | extracted core |
+
+Core area: 439 × 170 um (74,549 um²). DRC clean and LVS matched (signoff/core.toml).
+
+## Curvature correction
+
+I_NL is the curvature generator's output, sunk from the core's output leg above its crossover.
+The tc bench sweeps -40 to 125 °C at 3.3 V with I_NL on, and tc_nonl runs the same blocks with
+INL_SINK tied to VSS (I_NL off). Both use the extracted core.
+
+| corner | TC with I_NL | TC without | bow with I_NL | bow without | I_NL at 125 °C | crossover (model fit) |
+|---|---|---|---|---|---|---|
+| tt | 5.46 ppm/°C | 10.5 ppm/°C | 1.08 mV | 2.07 mV | 782 nA | 38.2 °C |
+| slow_cold | 22.6 ppm/°C | 14.1 ppm/°C | 4.51 mV | 2.82 mV | 701 nA | 39.2 °C |
+| fast_hot | 9.38 ppm/°C | 19.1 ppm/°C | 1.86 mV | 3.77 mV | 872 nA | 38.0 °C |
+
+The correction halves the bow at tt and fast_hot. At slow_cold the core's own first-order slope is
+positive (wcs passives), and I_NL adds to it above the crossover, so the TC there is worse with
+I_NL than without. The untrimmed slope spread of the process corners dominates slow_cold, and
+production trim is the next step. Below the crossover I_NL is a few pA (inl_room_na).
+
+![VREF against temperature](vref_temperature.png)
+
+## Wake-up
+
+The sequencer's phases after PD falls (or RST_N rises), in cycles of the 10 MHz clock:
+
+| phase | outputs high | cycles | time |
+|---|---|---|---|
+| release | none | 2 synchroniser cycles | 0.2-0.3 us |
+| KICKING | KICK, FC on its last cycle | N_KICK = 16 | 1.6 us |
+| CHARGING | FC | N_FC = 52 after KICK falls | 5.2 us |
+| SETTLING | none | N_SETTLE = 8 | 0.8 us |
+| DONE | READY | until PD or RST_N | |
+
+During KICK the start-up injects into the bias cell and presets VG from a replica of MP. The
+switch across Rf is closed from KICK's first cycle to FC's last, so VBG and VREF charge together.
+After FC falls VREF settles behind Rf, Cf and the load.
+
+Measured on the wake bench (extracted core, sequencer through d_cosim), from PD falling:
+
+| event | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| KICK rises | 0.226 us | 0.226 us | 0.226 us |
+| FC rises | 1.726 us | 1.726 us | 1.726 us |
+| KICK falls | 1.826 us | 1.826 us | 1.826 us |
+| FC falls | 7.026 us | 7.026 us | 7.026 us |
+| READY rises | 7.826 us | 7.826 us | 7.826 us |
+| VREF error when FC falls | 0.14 mV | 1.05 mV | 0.10 mV |
+| VREF error after READY, largest | 0.28 mV | 1.13 mV | 0.09 mV |
+| VREF peak before READY | 1.207 V | 1.227 V | 1.215 V |
+
+The timing is the clock's, so it is the same at every corner. The 10 us limit leaves 2.2 us. The
+powerup bench (VDD ramped in 10 us under PD) and the rewake bench (PD raised during FC, released 3
+us later) give the same 7.826 us and a READY error of 1.14 mV at worst. At the six crossing corners
+of `make crossings` (doc/crossings.md) VREF's peak before READY stays under 1.26 V.
+
+![Wake-up at tt and slow_cold](wake.png)
+
+## Power-down
+
+PD high turns off every analog branch, ties the bias lines to their rails, holds the sequencer in
+reset and pulls VBG and VREF to VSS through the pull-down and the closed switch across Rf. PD or
+RST_N clears KICK, FC and READY at once, without a clock.
+
+| condition | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VDD current in PD, -40 °C | 0.23 nA | 0.22 nA | 0.29 nA |
+| VDD current in PD, 27 °C | 0.26 nA | 0.25 nA | 0.43 nA |
+| VDD current in PD, 125 °C | 4.24 nA | 2.95 nA | 8.22 nA |
+
+VREF in PD is under 6 uV at every corner. With every node drawn to VSS and then to VDD through
+1e15 ohm (float bench), no node moves by more than 275 mV (slow_cold) and the supply current stays
+under 8.1 nA.
+
+## Supply rejection and stability
+
+| corner | PSRR at 1 kHz | PSRR at 10 kHz | phase margin, FC low | phase margin, FC high |
+|---|---|---|---|---|
+| tt | 103.2 dB | 83.4 dB | 82.6° | 64.9° |
+| slow_cold | 98.1 dB | 78.6 dB | 82.9° | 64.4° |
+| fast_hot | 85.0 dB | 72.1 dB | 85.8° | 70.8° |
+
+The dominant pole is VG's 3.5 pF to VDD. With FC high, Cf and the 2 pF load sit on VBG directly,
+which is the lower margin. The extracted PSRR is higher than the schematic's (50 dB at tt): Magic
+extracts about 58 fF from VDD into each of the core's nodes VA and VB, and that coupling cancels
+most of the OTA's own supply error. The margin to 45 dB rests on that layout coupling. ngspice's
+devices are silent in transient and it has no periodic noise analysis, so no noise figure is given.
+
+![Supply rejection](psrr.png)
+
+![Loop gain](loop.png)
+
+## Layout
+
+| block | size | drawn by | checks |
+|---|---|---|---|
+| descurve_core | 439 × 170 um, 74,549 um² | layout/core.py (klayout.db) | DRC clean, LVS 997 devices and 15 ports, extracted rows above |
+| sequencer | die 105.6 × 102.1 um, core 57.6 × 56.7 um | stock OpenROAD flow (flow/) | 0 routing violations, slack above |
+| bias, start-up, control | not drawn | | schematics with estimated wire loads |
+
+The core holds, left to right, the 3×3 common-centroid emitter array (Q1 in the centre, Q2 the
+eight around it, a ring of dummies) with the curvature generator beside it, 781 rppd units of
+R1-R5 and Rinj interleaved with dummies, and the OTA with MP, Rf and the two MIM capacitors. The
+ports leave on Metal4 at the left edge.
+
+![descurve_core](core_layout.png)
+
+![Routed sequencer](seq_layout.png)
+
+## Model
+
+model/descurve_model.sv is a real-number model of the macro with the pins VDD and TEMP_C (reals),
+PD, CLK, RST_N, VREF (a real) and READY. It instantiates the sequencer's RTL, so READY is the real
+logic. VREF follows
+
+VREF(T, VDD) = v0 + k1 (T - T0) + kc c(T) + r_inj I_NL(T) + s_vdd (VDD - vdd_nom)
+
+with c(T) = T ln(T/T0) - (T - T0) in kelvin (the VBE's curvature), I_NL = g1 u + g2 u² for
+u = T - tc_c above the crossover and zero below, and T0 = 27 °C. PD pulls VREF to 0 with tau_pd.
+After KICK rises VREF moves to its value with tau_wake, steps by e_fc when FC falls, and settles
+with tau_rf behind Rf.
+
+The parameters are one file a corner, model/params/tt.txt, slow_cold.txt and fast_hot.txt. The
+model bench writes them from the circuit at that corner (a temperature sweep at 3.3 V, the supply
+ends, VREF's impedance for tau_rf, and a transient with the sequencer's phases as sources), and
+`make model_params` copies a sign-off run's files into model/params/.
+
+| corner | largest error | at | tau_wake | e_fc | tau_rf | tau_pd |
+|---|---|---|---|---|---|---|
+| tt | 0.240 mV | 125 °C | 0.61 us | -0.32 mV | 5.34 us | 0.10 us |
+| slow_cold | 0.278 mV | 125 °C | 0.93 us | -1.15 mV | 8.21 us | 0.09 us |
+| fast_hot | 0.200 mV | 125 °C | 0.44 us | -0.12 mV | 2.95 us | 0.11 us |
+
+The error is the model's VREF against the circuit's own operating point at -40, -10, 15, 40, 70,
+100 and 125 °C and 3.3 V, each its own ngspice run, not a point of the fitting sweep. The largest
+error is at 125 °C, where I_NL's fitted quadratic falls short of the circuit's. The wake-up is
+first order (no ringing), so the model's VREF is smooth where the circuit's overshoots by up to
+22 mV during FC (slow_cold).
+
+In a chip's SystemVerilog bench:
+
+```systemverilog
+`timescale 1ns / 1ps
+real vdd = 3.3, temp_c = 27.0, vref;
+logic pd = 1'b1, clk = 1'b0, rst_n = 1'b1, ready;
+
+descurve_model #(.PARAMS("descurve/model/params/slow_cold.txt")) u_vref (
+    .VDD(vdd), .TEMP_C(temp_c), .PD(pd), .CLK(clk), .RST_N(rst_n), .VREF(vref), .READY(ready));
+```
+
+Compile model/descurve_model.sv with rtl/descurve_seq.sv (Icarus with -g2012). `+descurve_params=FILE`
+overrides PARAMS at run time. The model updates VREF every 10 ns (STEP_NS) and stops with $fatal on
+a missing, repeated or unknown parameter.
+
+## Not met or not checked
+
+Every row of the specification and every project row is met. What the runs above do not check:
+
+- The bias, start-up and control blocks are not drawn. Their wire loads are an estimate (0.13 fF
+  per um, 20-160 um a net).
+- nl_loop_gain and flat_point_v run on leaf schematics. The core is extracted as one cell, so they
+  have no extracted counterpart.
+- The wake-up benches run no mismatch. The start-up's preset pair (2 against 32 npn13G2) leaves
+  VREF's peak before READY at 1.253 V for mean plus three sigma over 20 schematic seeds at
+  slow_cold_high, against 1.26 V (design review E1).
+- The untrimmed TC over mismatch is above 60 ppm/°C in 2 of 30 samples at tt and 4 of 30 at
+  slow_cold (`make mismatch_long`, doc/mismatch.md). The specification's TC row is on the nominal
+  circuit at each corner. Production trim is the next step.
+- No noise figure. ngspice's devices are silent in transient and it has no periodic noise analysis.
+- The sequencer's bench judges the model's VREF, not the circuit's. The circuit's READY error is
+  the wake, powerup and rewake rows.
+- The flow reads one SPEF at both Liberty corners, so the corners differ in cells, not in wiring.
+- A READY that knows of VDD is beyond the specification: the chip must keep PD high until VDD has
+  reached 3.0 V (pins).
