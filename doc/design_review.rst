@@ -182,6 +182,6 @@ gives the figures. No limit of the specification was eased.
      - doc/crossings.md keeps the resistor preset's wake figures at slow_hot, fast_hot_low and
        ff_wcs; the schematic with the new preset peaks at 1.211, 1.197 and 1.211 V there.
      - low
-     - Rerun the wake bench at those crossings on the extracted core.
-     - make crossings
-     - open, record only
+     - The wake bench run again at those crossings on the extracted core: 1.211, 1.213 and 1.212 V.
+     - make crossings (doc/crossings.md)
+     - met, extracted core

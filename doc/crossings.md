@@ -35,12 +35,12 @@ are the rerun's.
 
 | corner | tc_ppm | bow, mV | I_NL at 125 °C, nA | wake_us | ready_error_mv | vref_v | vref_peak_v | psrr_db | pm_deg (FC high, low) |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_hot | 22.6 | 4.51 | 701 | 7.83 | 0.197 | 1.2105 | 1.2107 | 69.0 | 72.8, 86.9 |
+| slow_hot | 22.6 | 4.51 | 701 | 7.83 | 0.431 | 1.2105 | 1.2110 | 69.0 | 72.8, 86.9 |
 | fast_cold | 9.36 | 1.85 | 872 | 7.83 | 0.179 | 1.1980 | 1.2008 | 74.2 | 61.2, 81.0 |
-| fast_hot_low | 9.36 | 1.85 | 872 | 7.83 | 0.044 | 1.1965 | 1.1995 | 71.4 | 71.3, 85.8 |
+| fast_hot_low | 9.36 | 1.85 | 872 | 7.83 | 0.046 | 1.1965 | 1.2127 | 71.4 | 71.3, 85.8 |
 | slow_cold_high | 22.6 | 4.51 | 701 | 7.83 | 0.339 | 1.2058 | 1.2204 | 89.4 | 63.8, 82.8 |
 | ss_bcs | 9.21 | 1.82 | 865 | 7.83 | 0.094 | 1.1980 | 1.2067 | 73.5 | 63.3, 81.7 |
-| ff_wcs | 22.4 | 4.46 | 705 | 7.83 | 0.305 | 1.2104 | 1.2117 | 66.4 | 71.3, 86.8 |
+| ff_wcs | 22.4 | 4.46 | 705 | 7.83 | 0.341 | 1.2105 | 1.2121 | 66.4 | 71.3, 86.8 |
 
 | corner | startup vref_v | startup vref_v, FC high | idd_pd_na at -40, 27, 125 °C | pd_vref_mv, worst | pd_bias_rail_mv, worst |
 |---|---|---|---|---|---|
@@ -58,20 +58,20 @@ value, while the core's own current is PTAT and lowest when cold; the Kuijk core
 into VBG during KICK. The preset current now comes from a delta-VBE cell that is PTAT over rppd
 like the core's current and does not follow VDD (doc/failures.md, doc/attempts/vref_peak_v.md).
 
-After that change the wake bench alone was run again at fast_cold, slow_cold_high and ss_bcs, and
-the table's wake figures for those three corners (wake_us, ready_error_mv, vref_v, vref_peak_v)
-are from that rerun:
+After that change the wake bench alone was run again at all six crossings, and the table's wake
+figures (wake_us, ready_error_mv, vref_v, vref_peak_v) are from those reruns:
 
 ```
 signoff sim long/crossings.toml wake --corner fast_cold
 signoff sim long/crossings.toml wake --corner slow_cold_high
 signoff sim long/crossings.toml wake --corner ss_bcs
+signoff sim long/crossings.toml wake --corner slow_hot,fast_hot_low,ff_wcs --samples 0
 ```
 
-vref_peak_v is now 1.201 V at fast_cold, 1.220 V at slow_cold_high and 1.207 V at ss_bcs. The wake
-figures of slow_hot, fast_hot_low and ff_wcs and every other column are from the first run, with
-the resistor preset, and were not run again; KICK stays low in the other benches, so the preset
-cell is off in them. With these figures every row's limit holds at every crossing.
+vref_peak_v is now 1.201 V at fast_cold, 1.220 V at slow_cold_high, 1.207 V at ss_bcs, 1.211 V at
+slow_hot, 1.213 V at fast_hot_low and 1.212 V at ff_wcs. Every other column is from the first run,
+with the resistor preset, and was not run again; KICK stays low in the other benches, so the
+preset cell is off in them. With these figures every row's limit holds at every crossing.
 
 The stretch and typical-only rows (tc_typ_ppm 15 ppm/°C, bow_typ_mv 2 mV) are set at tt alone, so
 the 22.6 ppm/°C and 4.5 mV at the wcs crossings are not misses of theirs. The thinnest margin
