@@ -243,8 +243,9 @@ Python 3 with matplotlib, IHP-Open-PDK under PDK_ROOT, OpenROAD-flow-scripts und
 OpenROAD and Yosys (read_slang built in), and `signoff`, the sign-off command that this
 project needs and does not contain. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed stands in signoff/pending. `make tc CORNER=tt` (and so on for every
-bench) runs one bench. A whole `make test` takes about 40 minutes on 8 cores, most of it the three
-transients with the sequencer's clock (wake, powerup, rewake) at three corners.
+bench) runs one bench. A whole `bash .ci/run` took 22 minutes on 8 cores on a clean clone of
+5a034e8, most of it the three transients with the sequencer's clock (wake, powerup, rewake) at three
+corners.
 
 ## Repository
 
