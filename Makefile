@@ -8,7 +8,6 @@ PLOT_PYTHON := /usr/bin/python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_GDS := build/layout/descurve_core.gds
 FLOW_GDS := build/flow/results/ihp-sg13g2/descurve_seq/base/6_final.gds
-LAYOUT_PYTHON := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),python3)
 
 .PHONY: build layout extracted rules picture flow seq_picture sim seq model_params datasheet_plots test unit deps crossings mismatch_long clean $(BENCHES)
 
@@ -37,7 +36,7 @@ rules: layout
 	python3 layout/rules.py $(CORE_GDS) descurve_core
 
 picture: layout
-	$(KLAYOUT) -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/core_layout.png
+	$(KLAYOUT) -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/core_layout.png -rd width=1400 -rd height=600
 
 # SEQUENCER FLOW
 flow:
@@ -47,7 +46,7 @@ $(FLOW_GDS):
 	bash flow/run.sh
 
 seq_picture: $(FLOW_GDS)
-	$(LAYOUT_PYTHON) flow/picture.py $(FLOW_GDS) doc/seq_layout.png
+	$(KLAYOUT) -r layout/picture.py -rd gds=$(FLOW_GDS) -rd png=doc/seq_layout.png -rd width=800 -rd height=780
 
 # MAIN JOB
 # the wake-up at tt alone goes to build/, because doc/wake.png holds tt and slow_cold from a whole run
