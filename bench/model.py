@@ -99,7 +99,10 @@ def main():
         folder = os.path.join(work, f"point_{temp:g}")
         run_deck(folder, "model_point", compose(os.path.join(root, "bench/model_point.spice"), header,
                                                 env["SIGNOFF_NETLIST"], analog, temp))
-        circuit[temp] = fit.read_single(os.path.join(folder, "model_point.txt"), "vref")
+        try:
+            circuit[temp] = fit.read_single(os.path.join(folder, "model_point.txt"), "vref")
+        except fit.FitError as error:
+            fail(str(error))
 
     # FIT
     try:
@@ -115,7 +118,8 @@ def main():
                               vref_final, float(env["SIGNOFF_VDDD"])))
         params = os.path.join(work, "model_params.txt")
         fit.write_params(params, p, corner)
-        fit_mv = max(abs(fit.vref_dc(p, t, 3.3) - v) for t, v in zip(table["temp-sweep"], table["v(VREF)"])) * 1000
+        fit_mv = max(abs(fit.vref_dc(p, t, p["vdd_nom"]) - v)
+                     for t, v in zip(table["temp-sweep"], table["v(VREF)"])) * 1000
     except fit.FitError as error:
         fail(str(error))
 
