@@ -5,7 +5,7 @@ CONFIG := signoff/descurve.toml
 BENCHES := tc tc_nonl mismatch wake pd psrr loop startup powerup rewake float vbe_fit kuijk_dc bias_dc ota_ac nl_dc ls_tran powerup_order
 CORNER ?=
 PLOT_PYTHON := /usr/bin/python3
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT := bash layout/klayout.sh
 CORE_GDS := build/layout/descurve_core.gds
 FLOW_GDS := build/flow/results/ihp-sg13g2/descurve_seq/base/6_final.gds
 
@@ -73,11 +73,11 @@ deps:
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || apt-get install -y --no-install-recommends python3-matplotlib
 
 # SIGN-OFF AND OWN TESTS
-# the configurations run side by side, each into its own log, printed whole once both are done
+# the configurations run side by side, each into its own log and TMPDIR, printed whole once both are done
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: build unit rules
 	pids=""; for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  TMPDIR=$$(mktemp -d) signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
