@@ -5,7 +5,7 @@ Vdd    vdd_src 0 {vdd}
 Rdd    vdd_src VDD 1
 Vddd   vddd_src 0 {vddd}
 Rddd   vddd_src VDDD 1
-* the .op takes PD's dc value (low); PD falls at 2 us, rises at 5 us inside FC (3.5-7.5 us), falls again at 8 us
+* the .op takes PD's dc value (low); PD falls at 2 us, rises at 5 us inside FC (3.73-9.03 us), falls again at 8 us
 Vpd    pd_src 0 dc 0 pwl(0 {vddd} 2u {vddd} 2.001u 0 5u 0 5.001u {vddd} 8u {vddd} 8.001u 0)
 Rpd    pd_src PD 1k
 Vrst   rst_src 0 {vddd}

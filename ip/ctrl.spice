@@ -29,7 +29,7 @@ XM12 kick_latch kick_latch_inverted VDD VDD sg13_hv_pmos w=0.3u l=2u
 XM13 KICK_HV kick_latch_inverted VSS VSS sg13_hv_nmos w=1u l=0.45u
 XM14 KICK_HV kick_latch_inverted VDD VDD sg13_hv_pmos w=2u l=0.4u
 
-* FC shifter: fc_hv high with FC or PD, so the switch is closed in power-down
+* FC shifter: fc_hv high with FC, PD or KICK, so the switch is closed in power-down and during the kick
 XM15 fc_latch_inverted fc_or_pd VSS VSS sg13_hv_nmos w=3u l=0.45u
 XM16 fc_latch fc_or_pd_inverted VSS VSS sg13_hv_nmos w=3u l=0.45u
 XM17 fc_latch_inverted fc_latch VDD VDD sg13_hv_pmos w=0.3u l=2u

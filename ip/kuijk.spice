@@ -36,8 +36,8 @@ XMSN  ISNS VG VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
 * curvature injection: I_NL is sunk from INL, so VBG rises by I_NL*Rinj
 XRINJ VBG INL VSS descurve_rinj
 
-* core resistors from one 2.03 kohm unit (ip/resistor_units.py)
-* R1/R3 = 59/7 sets the PTAT gain, R1/R4 = 59/404 the level
+* core resistors from one 2.36 kohm unit (ip/resistor_units.py)
+* units R1 = R2 = 50, R3 = 6, R4 = R5 = 337, Rinj = 1: (R1 + 2 Rinj)/R3 sets the PTAT gain, R4 the level
 XR1   INL VA VSS descurve_r12
 XR2   INL VB VSS descurve_r12
 XR3   VB  C2 VSS descurve_r3
