@@ -6,8 +6,11 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import fit  # noqa: E402
 
-TEMPS = [-40.0, -10.0, 15.0, 40.0, 70.0, 100.0, 125.0]
-VDD_LOW, VDD_HIGH = 3.0, 3.6
+# COMPARISON POINTS
+# seven temperatures off the fitting sweeps' 5 C grid at 3.3 V; both supply ends at -40 and 125 C
+TEMPS = [-37.0, -13.0, 8.0, 33.0, 58.0, 86.0, 118.0]
+ENDS = [-40.0, 125.0]
+VDD_NOM, VDD_LOW, VDD_HIGH = 3.3, 3.0, 3.6
 RUN_LIMIT_S = 3600
 
 
@@ -84,32 +87,50 @@ def main():
     counts = rtl_counts(os.path.join(root, "rtl/descurve_seq.sv"))
     corner_temp = float(env["SIGNOFF_TEMP"])
 
+    try:
+        points = fit.comparison_points(TEMPS, ENDS, VDD_NOM, VDD_LOW, VDD_HIGH)
+    except fit.FitError as error:
+        fail(str(error))
+
     # FIT RUNS
+    # Rinj's own chain with the kit's rppd at the corner; the core's sweeps with I_NL on and off
+    rinj = os.path.join(work, "rinj")
+    run_deck(rinj, "model_rinj", compose(os.path.join(root, "bench/model_rinj.spice"), header,
+                                         os.path.join(root, "ip/resistor_units.spice"), "", fit.T0_C))
     sweep = os.path.join(work, "sweep")
     run_deck(sweep, "model_sweep", compose(os.path.join(root, "bench/model_sweep.spice"), header,
                                            env["SIGNOFF_NETLIST"], analog, corner_temp))
+    nonl = os.path.join(work, "nonl")
+    run_deck(nonl, "model_nonl", compose(os.path.join(root, "bench/model_nonl.spice"), header,
+                                         env["SIGNOFF_NETLIST"], analog, corner_temp))
     wake = os.path.join(work, "wake")
     run_deck(wake, "model_wake", compose(os.path.join(root, "bench/model_wake.spice"), header,
                                          env["SIGNOFF_NETLIST"], analog, corner_temp,
                                          {"n_kick": counts["N_KICK"], "n_fc": counts["N_FC"]}))
 
-    # COMPARISON RUNS: the circuit's own operating point at each temperature
+    # COMPARISON RUNS: the circuit's own operating point at each point
     circuit = {}
-    for temp in TEMPS:
-        folder = os.path.join(work, f"point_{temp:g}")
+    for temp, vdd in points:
+        folder = os.path.join(work, f"point_{temp:g}_{vdd:g}")
         run_deck(folder, "model_point", compose(os.path.join(root, "bench/model_point.spice"), header,
-                                                env["SIGNOFF_NETLIST"], analog, temp))
+                                                env["SIGNOFF_NETLIST"], analog, temp, {"vdd_point": vdd}))
         try:
-            circuit[temp] = fit.read_single(os.path.join(folder, "model_point.txt"), "vref")
+            circuit[(temp, vdd)] = fit.read_single(os.path.join(folder, "model_point.txt"), "vref")
         except fit.FitError as error:
             fail(str(error))
 
     # FIT
     try:
+        resistor = fit.read_table(os.path.join(rinj, "model_rinj.txt"), ["temp-sweep", "rinj"])
         table = fit.read_table(os.path.join(sweep, "model_sweep.txt"), ["temp-sweep", "v(VREF)", "i(Vinl)"])
+        core = fit.read_table(os.path.join(nonl, "model_nonl.txt"), ["temp-sweep", "v(VREF)"])
+        if core["temp-sweep"] != table["temp-sweep"]:
+            raise fit.FitError("the sweeps with I_NL on and off differ in temperature")
+        fit.off_grid(TEMPS, table["temp-sweep"])
         supply = fit.read_table(os.path.join(sweep, "model_supply.txt"), ["vref_low", "vref_high"])
-        p = fit.fit_static(table["temp-sweep"], table["v(VREF)"], table["i(Vinl)"], VDD_LOW, VDD_HIGH,
-                           supply["vref_low"][0], supply["vref_high"][0])
+        p = fit.fit_static(table["temp-sweep"], core["v(VREF)"], table["i(Vinl)"],
+                           fit.fit_resistor(resistor["temp-sweep"], resistor["rinj"]),
+                           VDD_LOW, VDD_HIGH, supply["vref_low"][0], supply["vref_high"][0])
         response = fit.read_table(os.path.join(sweep, "model_filter.txt"), ["frequency", "filter"])
         p["tau_rf"] = fit.tau_filter(response["frequency"], response["filter"])
         waves = fit.read_table(os.path.join(wake, "model_wake.txt"), ["time", "v(VREF)", "v(PD)", "v(KICK)", "v(FC)"])
@@ -118,19 +139,27 @@ def main():
                               vref_final, float(env["SIGNOFF_VDDD"])))
         params = os.path.join(work, "model_params.txt")
         fit.write_params(params, p, corner)
+        # in-sample residuals: the core terms on their own sweep, the whole model on the sweep with I_NL
+        fit_nonl_mv = max(abs(fit.vref_dc(dict(p, g1=0.0, g2=0.0), t, p["vdd_nom"]) - v)
+                          for t, v in zip(core["temp-sweep"], core["v(VREF)"])) * 1000
         fit_mv = max(abs(fit.vref_dc(p, t, p["vdd_nom"]) - v)
                      for t, v in zip(table["temp-sweep"], table["v(VREF)"])) * 1000
+        injection_uv = fit.injection_residual(table["temp-sweep"], table["v(VREF)"], core["v(VREF)"],
+                                              table["i(Vinl)"], p) * 1e6
     except fit.FitError as error:
         fail(str(error))
 
     # MODEL IN ICARUS
+    requests = os.path.join(work, "model_points_in.txt")
+    with open(requests, "w") as handle:
+        handle.writelines(f"{temp:.6f} {vdd:.6f}\n" for temp, vdd in points)
     vvp = os.path.join(work, "model_points.vvp")
     sources = ["bench/model_points_tb.sv", "model/descurve_model.sv", "rtl/descurve_seq.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", vvp] + sources, capture_output=True, text=True)
     if compiled.returncode != 0:
         fail("iverilog: " + compiled.stderr.strip())
-    ran = subprocess.run(["vvp", "-n", vvp, f"+descurve_params={params}"], capture_output=True, text=True,
-                         timeout=RUN_LIMIT_S)
+    ran = subprocess.run(["vvp", "-n", vvp, f"+descurve_params={params}", f"+descurve_points={requests}"],
+                         capture_output=True, text=True, timeout=RUN_LIMIT_S)
     with open(os.path.join(work, "model_points.log"), "w") as handle:
         handle.write(ran.stdout + ran.stderr)
     if ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr:
@@ -138,16 +167,23 @@ def main():
 
     try:
         model = fit.read_model_points(ran.stdout)
-        err_mv, err_temp = fit.worst_error_mv(model, circuit, TEMPS)
+        err_mv, (err_temp, err_vdd) = fit.worst_error_mv(model, circuit, points)
     except fit.FitError as error:
         fail(str(error))
 
     # FIGURES
-    for temp in TEMPS:
-        print(f"model {temp:6.1f} C: circuit {circuit[temp]:.6f} V, model {model[temp]:.6f} V")
+    for point in points:
+        error = (model[point] - circuit[point]) * 1000
+        print(f"model {point[0]:6.1f} C {point[1]:.1f} V: circuit {circuit[point]:.6f} V, model {model[point]:.6f} V, "
+              f"{error:+.4f} mV")
     print(f"err_mv = {err_mv:.4f}")
     print(f"err_temp_c = {err_temp:g}")
+    print(f"err_vdd_v = {err_vdd:g}")
     print(f"fit_mv = {fit_mv:.4f}")
+    print(f"fit_nonl_mv = {fit_nonl_mv:.4f}")
+    print(f"r_inj_kohm = {p['r_inj'] / 1000:.4f}")
+    print(f"r_inj_tc_ppm = {p['r_inj_tc'] * 1e6:.1f}")
+    print(f"injection_uv = {injection_uv:.2f}")
     print(f"tc_c = {p['tc_c']:.2f}")
     print(f"tau_wake_us = {p['tau_wake'] * 1e6:.4f}")
     print(f"e_fc_mv = {p['e_fc'] * 1000:.4f}")

@@ -1,8 +1,10 @@
-* model_point: VREF at one temperature and 3.3 V, its own operating point (the model's comparison)
+* model_point: VREF at one temperature and supply, its own operating point (the model's comparison)
 .include ip/analog.spice
 
 * SUPPLIES
-Vdd   vdd_src 0 3.3
+* bench/model.py sets the point's supply
+.param vdd_point = 3.3
+Vdd   vdd_src 0 {vdd_point}
 Rdd   vdd_src VDD 1
 Vddd  VDDD 0 {vddd}
 
@@ -16,6 +18,10 @@ Rfc   fc_src FC 1k
 
 Xdut  VDD VDDD 0 PD KICK FC VREF descurve_analog
 Cload VREF 0 2p
+
+* reltol 1e-6 over the project's 1e-4, whose solutions may sit tens of uV off: at 1e-4 the tt
+* sweep without I_NL stayed 48 uV low from 70 C up
+.option reltol=1e-6
 
 .nodeset v(VREF)=1.2 v(xdut.xopen.VBG)=1.2
 

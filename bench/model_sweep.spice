@@ -1,4 +1,4 @@
-* model_sweep: VREF and I_NL against temperature at 3.3 V, VREF at the supply ends, the filter's pole, for the model's fit
+* model_sweep: I_NL and VREF against temperature at 3.3 V, VREF at the supply ends at 27 C, the filter's pole, for the model's fit
 .include ip/analog.spice
 
 * SUPPLIES
@@ -22,24 +22,31 @@ Iac   0 VREF dc 0 ac 1
 * I_NL from INL into INL_SINK
 Vinl  INL INL_SINK 0
 
+* reltol 1e-6 over the project's 1e-4, whose solutions may sit tens of uV off: at 1e-4 the tt
+* sweep without I_NL stayed 48 uV low from 70 C up
+.option reltol=1e-6
+
 .nodeset v(VREF)=1.2 v(xdut.VBG)=1.2
 
 .control
   save VREF xdut.VBG i(Vinl)
 
   * TEMPERATURE SWEEP AT 3.3 V
-  dc temp -40 125 2.5
+  * same grid as model_nonl
+  dc temp -40 125 5
   set wr_singlescale
   set wr_vecnames
   wrdata model_sweep.txt v(VREF) i(Vinl)
 
-  * SUPPLY ENDS AT THE CORNER'S TEMPERATURE
+  * SUPPLY ENDS AT T0
+  * a one-point temperature sweep at 27 C, so the comparison's supply points at -40 and 125 C are
+  * off the supply term's own temperature at every corner
   alter Vdd dc = 3.0
-  op
+  dc temp 27 27 1
   let vref_low = v(VREF)
   set low_plot = $curplot
   alter Vdd dc = 3.6
-  op
+  dc temp 27 27 1
   let vref_high = v(VREF)
   set high_plot = $curplot
   alter Vdd dc = 3.3

@@ -19,11 +19,13 @@ module descurve_model #(
   real v0;
   real k1;
   real kc;
-  // curvature generator: I_NL = g1 u + g2 u^2 above Tc, u = T - Tc; VREF gains r_inj I_NL
+  // curvature generator: I_NL = g1 u + g2 u^2 above Tc, u = T - Tc; VREF gains R_inj(T) I_NL
   real tc_c;
   real g1;
   real g2;
+  // Rinj's chain as measured, not fitted: R_inj(T) = r_inj (1 + r_inj_tc (T - T0))
   real r_inj;
+  real r_inj_tc;
   // supply term
   real vdd_nom;
   real s_vdd;
@@ -41,7 +43,7 @@ module descurve_model #(
   logic [8*16-1:0] name;
   real value;
   integer index;
-  logic [13:0] seen;
+  logic [14:0] seen;
 
   initial begin
     path = PARAMS;
@@ -63,12 +65,13 @@ module descurve_model #(
         "g1": begin g1 = value; index = 5; end
         "g2": begin g2 = value; index = 6; end
         "r_inj": begin r_inj = value; index = 7; end
-        "vdd_nom": begin vdd_nom = value; index = 8; end
-        "s_vdd": begin s_vdd = value; index = 9; end
-        "tau_wake": begin tau_wake = value; index = 10; end
-        "e_fc": begin e_fc = value; index = 11; end
-        "tau_rf": begin tau_rf = value; index = 12; end
-        "tau_pd": begin tau_pd = value; index = 13; end
+        "r_inj_tc": begin r_inj_tc = value; index = 8; end
+        "vdd_nom": begin vdd_nom = value; index = 9; end
+        "s_vdd": begin s_vdd = value; index = 10; end
+        "tau_wake": begin tau_wake = value; index = 11; end
+        "e_fc": begin e_fc = value; index = 12; end
+        "tau_rf": begin tau_rf = value; index = 13; end
+        "tau_pd": begin tau_pd = value; index = 14; end
         default: $fatal(1, "descurve_model: unknown parameter %0s in %s", name, path);
       endcase
       if (seen[index]) $fatal(1, "descurve_model: %0s twice in %s", name, path);
@@ -99,8 +102,12 @@ module descurve_model #(
     end
   endfunction
 
+  function automatic real r_inj_at(input real t_c);
+    r_inj_at = r_inj * (1.0 + r_inj_tc * (t_c - t0_c));
+  endfunction
+
   function automatic real vref_dc(input real t_c, input real vdd);
-    vref_dc = v0 + k1 * (t_c - t0_c) + kc * curvature(t_c) + r_inj * inl(t_c) + s_vdd * (vdd - vdd_nom);
+    vref_dc = v0 + k1 * (t_c - t0_c) + kc * curvature(t_c) + r_inj_at(t_c) * inl(t_c) + s_vdd * (vdd - vdd_nom);
   endfunction
 
   // SEQUENCER

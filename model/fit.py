@@ -4,7 +4,7 @@ import sys
 
 T0_C = 27.0
 E_FOLD = math.exp(-1.0)
-ORDER = ["t0_c", "v0", "k1", "kc", "tc_c", "g1", "g2", "r_inj", "vdd_nom", "s_vdd",
+ORDER = ["t0_c", "v0", "k1", "kc", "tc_c", "g1", "g2", "r_inj", "r_inj_tc", "vdd_nom", "s_vdd",
          "tau_wake", "e_fc", "tau_rf", "tau_pd"]
 
 
@@ -87,9 +87,13 @@ def inl(t_c, tc_c, g1, g2):
     return g1 * u + g2 * u * u
 
 
+def r_inj_at(p, t_c):
+    return p["r_inj"] * (1.0 + p["r_inj_tc"] * (t_c - p["t0_c"]))
+
+
 def vref_dc(p, t_c, vdd):
     return (p["v0"] + p["k1"] * (t_c - p["t0_c"]) + p["kc"] * curvature(t_c, p["t0_c"])
-            + p["r_inj"] * inl(t_c, p["tc_c"], p["g1"], p["g2"]) + p["s_vdd"] * (vdd - p["vdd_nom"]))
+            + r_inj_at(p, t_c) * inl(t_c, p["tc_c"], p["g1"], p["g2"]) + p["s_vdd"] * (vdd - p["vdd_nom"]))
 
 
 def fit_inl(temps, currents, step=0.25):
@@ -115,18 +119,49 @@ def fit_inl(temps, currents, step=0.25):
     return {"tc_c": best[1], "g1": best[2], "g2": best[3]}
 
 
-def fit_static(temps, vrefs, currents, vdd_low, vdd_high, vref_low, vref_high):
-    """VREF(T) at the nominal supply, then the supply slope from the two ends."""
+def fit_resistor(temps, ohms):
+    """Rinj's chain as r_inj (1 + r_inj_tc (T - T0)), least squares over its sweep."""
+    if len(temps) != len(ohms) or len(temps) < 2:
+        raise FitError("Rinj sweep too short")
+    if min(ohms) <= 0.0:
+        raise FitError("Rinj not positive")
+    r0, slope = solve([[1.0, t - T0_C] for t in temps], ohms)
+    return {"r_inj": r0, "r_inj_tc": slope / r0}
+
+
+def fit_core(temps, vrefs):
+    """v0 + k1 (T - T0) + kc c(T) from the sweep with the curvature sink on VSS."""
     if len(temps) != len(vrefs):
         raise FitError("sweep columns differ in length")
+    rows = [[1.0, t - T0_C, curvature(t)] for t in temps]
+    v0, k1, kc = solve(rows, vrefs)
+    return {"v0": v0, "k1": k1, "kc": kc}
+
+
+def fit_static(temps, vrefs_nonl, currents, resistor, vdd_low, vdd_high, vref_low, vref_high):
+    """Core terms without I_NL, I_NL's terms from its own current, Rinj as measured, then the supply
+    slope from the two ends."""
+    if len(temps) != len(vrefs_nonl) or len(temps) != len(currents):
+        raise FitError("sweep columns differ in length")
     p = {"t0_c": T0_C, "vdd_nom": 3.3}
+    p.update(fit_core(temps, vrefs_nonl))
     p.update(fit_inl(temps, currents))
-    rows = [[1.0, t - T0_C, curvature(t), inl(t, p["tc_c"], p["g1"], p["g2"])] for t in temps]
-    p["v0"], p["k1"], p["kc"], p["r_inj"] = solve(rows, vrefs)
+    for name in ("r_inj", "r_inj_tc"):
+        if name not in resistor:
+            raise FitError(f"no {name}")
+        p[name] = resistor[name]
     if vdd_high <= vdd_low:
         raise FitError("supply ends swapped")
     p["s_vdd"] = (vref_high - vref_low) / (vdd_high - vdd_low)
     return p
+
+
+def injection_residual(temps, vrefs_on, vrefs_nonl, currents, p):
+    """Largest |VREF(I_NL on) - VREF(I_NL off) - R_inj(T) I_NL| over the sweeps: whether the model's
+    injection term is what the circuit's I_NL does to VREF."""
+    if not (len(temps) == len(vrefs_on) == len(vrefs_nonl) == len(currents)) or not temps:
+        raise FitError("sweep columns differ in length")
+    return max(abs(on - off - r_inj_at(p, t) * i) for t, on, off, i in zip(temps, vrefs_on, vrefs_nonl, currents))
 
 
 # TIME CONSTANTS
@@ -217,35 +252,52 @@ def read_params(path):
 
 
 # COMPARISON
-POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s*$")
+POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def comparison_points(temps, ends, vdd_nom, vdd_low, vdd_high):
+    """(T, VDD): each temperature at the nominal supply, both supply ends at each end temperature."""
+    points = [(t, vdd_nom) for t in temps]
+    for t in ends:
+        points += [(t, vdd_low), (t, vdd_high)]
+    if len(set(points)) != len(points):
+        raise FitError("a comparison point twice")
+    return points
+
+
+def off_grid(temps, grid):
+    """Refuses a comparison temperature that is a point of the fitting sweeps."""
+    for t in temps:
+        if any(abs(t - g) < 1e-6 for g in grid):
+            raise FitError(f"{t:g} C is a point of the fitting sweep")
 
 
 def read_model_points(text):
-    """Lines 'point T VREF' from the model's Icarus run."""
+    """Lines 'point T VDD VREF' from the model's Icarus run."""
     points = {}
     for line in text.splitlines():
         match = POINT.match(line.strip())
         if match:
             try:
-                points[float(match.group(1))] = float(match.group(2))
+                points[(float(match.group(1)), float(match.group(2)))] = float(match.group(3))
             except ValueError:
                 raise FitError(f"garbled model line {line.strip()!r}")
     return points
 
 
-def worst_error_mv(model, circuit, temps):
-    """Largest |VREF(model) - VREF(circuit)| over the temperatures, and where."""
+def worst_error_mv(model, circuit, points):
+    """Largest |VREF(model) - VREF(circuit)| over the points, and where."""
     worst = None
-    for t in temps:
-        if t not in model:
-            raise FitError(f"the model has no point at {t} C")
-        if t not in circuit:
-            raise FitError(f"the circuit has no point at {t} C")
-        error = abs(model[t] - circuit[t]) * 1000.0
+    for point in points:
+        if point not in model:
+            raise FitError(f"the model has no point at {point}")
+        if point not in circuit:
+            raise FitError(f"the circuit has no point at {point}")
+        error = abs(model[point] - circuit[point]) * 1000.0
         if worst is None or error > worst[0]:
-            worst = (error, t)
+            worst = (error, point)
     if worst is None:
-        raise FitError("no temperatures")
+        raise FitError("no comparison points")
     return worst
 
 

@@ -89,7 +89,7 @@ design added beside the specification's; a stretch row gates nothing.
 | psrr_db at 10 kHz | at least 45 dB | 72.1 | fast_hot | 72.1-83.4 | extracted core |
 | pm_deg, FC high and low | at least 45° | 64.4 | slow_cold, FC high | 64.4-85.8 | extracted core |
 | startup_vref_v, slow VDD ramp, no kick | 1.176-1.224 V | 1.1965, 1.2056 | fast_hot, slow_cold | | extracted core |
-| model_err_mv, seven temperatures | at most 1 mV | 0.278 | slow_cold | 0.200-0.278 | model against extracted core |
+| model_err_mv, seven temperatures at 3.3 V and the supply ends at -40 and 125 °C | at most 1 mV | 0.278 (a) | slow_cold | 0.200-0.278 (a) | model against extracted core |
 | seq_failures | 0 | 0 | none applies | | RTL and model in Icarus |
 | seq_reset_x | 0 | 0 | none applies | | RTL in Icarus |
 | flow_violations | 0 | 0 | | | routed sequencer |
@@ -112,6 +112,10 @@ design added beside the specification's; a stretch row gates nothing.
 | float_mv, PD, every node drawn to a rail (project) | at most 500 mV | 275 | slow_cold | | extracted core |
 | float_idd_vss_na, float_idd_vdd_na (project) | at most 100 nA | 8.03 | fast_hot | | extracted core |
 | pd_bias_rail_mv (project) | at most 50 mV | 0.0003 | fast_hot, 125 °C | | extracted core |
+
+(a) From the release run, whose model bench compared at seven temperatures on its own fitting
+grid at 3.3 V only. The present bench gives 0.219-0.296 mV, worst at slow_cold, from single-corner
+runs that are not a sign-off (Model).
 
 Core area: 439 × 170 um (74,549 um²). DRC clean and LVS matched (signoff/core.toml).
 
@@ -227,29 +231,64 @@ model/descurve_model.sv is a real-number model of the macro with the pins VDD an
 PD, CLK, RST_N, VREF (a real) and READY. It instantiates the sequencer's RTL, so READY is the real
 logic. VREF follows
 
-VREF(T, VDD) = v0 + k1 (T - T0) + kc c(T) + r_inj I_NL(T) + s_vdd (VDD - vdd_nom)
+VREF(T, VDD) = v0 + k1 (T - T0) + kc c(T) + R_inj(T) I_NL(T) + s_vdd (VDD - vdd_nom)
 
 with c(T) = T ln(T/T0) - (T - T0) in kelvin (the VBE's curvature), I_NL = g1 u + g2 u² for
-u = T - tc_c above the crossover and zero below, and T0 = 27 °C. PD pulls VREF to 0 with tau_pd.
-After KICK rises VREF moves to its value with tau_wake, steps by e_fc when FC falls, and settles
-with tau_rf behind Rf.
+u = T - tc_c above the crossover and zero below, R_inj(T) = r_inj (1 + r_inj_tc (T - T0)) and
+T0 = 27 °C. PD pulls VREF to 0 with tau_pd. After KICK rises VREF moves to its value with
+tau_wake, steps by e_fc when FC falls, and settles with tau_rf behind Rf.
 
 The parameters are one file a corner, model/params/tt.txt, slow_cold.txt and fast_hot.txt. The
-model bench writes them from the circuit at that corner (a temperature sweep at 3.3 V, the supply
-ends, VREF's impedance for tau_rf, and a transient with the sequencer's phases as sources), and
-`make model_params` copies a sign-off run's files into model/params/.
+model bench (bench/model.py) writes them from the circuit at that corner:
 
-| corner | largest error | at | tau_wake | e_fc | tau_rf | tau_pd |
-|---|---|---|---|---|---|---|
-| tt | 0.240 mV | 125 °C | 0.61 us | -0.32 mV | 5.34 us | 0.10 us |
-| slow_cold | 0.278 mV | 125 °C | 0.93 us | -1.15 mV | 8.21 us | 0.09 us |
-| fast_hot | 0.200 mV | 125 °C | 0.44 us | -0.12 mV | 2.95 us | 0.11 us |
+| parameters | from |
+|---|---|
+| r_inj, r_inj_tc | Rinj's chain from ip/resistor_units.spice with the kit's rppd at the corner, 27 to 125 °C (model_rinj), measured and not fitted |
+| v0, k1, kc | VREF with INL_SINK tied to VSS, as in tc_nonl, -40 to 125 °C in 5 °C steps at 3.3 V (model_nonl) |
+| tc_c, g1, g2 | I_NL through an ammeter on the same grid with the generator on (model_sweep) |
+| s_vdd | VREF at 3.0 and 3.6 V at 27 °C (model_sweep) |
+| tau_rf | VREF's impedance at the corner's temperature (model_sweep) |
+| tau_wake, e_fc, tau_pd | a transient with the sequencer's phases as sources (model_wake) |
 
-The error is the model's VREF against the circuit's own operating point at -40, -10, 15, 40, 70,
-100 and 125 °C and 3.3 V, each its own ngspice run, not a point of the fitting sweep. The largest
-error is at 125 °C, where I_NL's fitted quadratic falls short of the circuit's. The wake-up is
-first order (no ringing), so the model's VREF is smooth where the circuit's overshoots by up to
-22 mV during FC (slow_cold).
+`make model_params` copies a sign-off run's files into model/params/. The files at this commit come
+from the three runs of the table below instead.
+
+The model carries Rinj's TC. rppd's tc1 of about 175 ppm/K raises R_inj by 1.7 % from 27 to
+125 °C, which is 31 uV of the 1.87 mV that I_NL adds to VREF at 125 °C at tt (both from the tt
+run's sweep files, model_sweep.txt and model_nonl.txt). With R_inj(T), the
+injection term matches the circuit's VREF with the generator on minus VREF with it off within
+1 uV over the whole sweep at each corner (injection_uv below), so the curvature term no longer
+absorbs part of I_NL.
+
+The error is the model's VREF against the circuit's own operating point at 11 points, each its
+own ngspice run. Seven are at 3.3 V at -37, -13, 8, 33, 58, 86 and 118 °C, none a point of the
+fitting sweeps' 5 °C grid. Four are at 3.0 and 3.6 V at -40 and 125 °C, which check the supply
+term away from its own 27 °C. The decks of the sweeps and points run at reltol 1e-6. At the
+project's 1e-4 the tt sweep without I_NL stayed 48 uV low from 70 °C up (the same deck run by
+hand at 1e-4, 1e-5 and 1e-6, the last two within 1 uV of each other).
+
+Model bench by corner, each from `signoff sim signoff/descurve.toml model --corner CORNER -j 2`
+on the extracted core (not a sign-off run):
+
+| corner | largest error | at | r_inj | r_inj_tc | injection_uv | fit residual without I_NL | tau_wake | e_fc | tau_rf | tau_pd |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.261 mV | 125 °C, 3.0 V | 2.348 kohm | 175 ppm/K | 0.63 uV | 0.259 mV | 0.61 us | -0.32 mV | 5.34 us | 0.10 us |
+| slow_cold | 0.296 mV | 125 °C, 3.0 V | 2.575 kohm | 178 ppm/K | 0.55 uV | 0.293 mV | 0.93 us | -1.15 mV | 8.21 us | 0.09 us |
+| fast_hot | 0.219 mV | 125 °C, 3.0 V | 2.120 kohm | 171 ppm/K | 0.82 uV | 0.219 mV | 0.44 us | -0.12 mV | 2.95 us | 0.11 us |
+
+The largest error is at 125 °C at every corner. There the core's VREF without I_NL bends down
+faster than c(T) from about 110 °C up, and the fit of v0, k1 and kc leaves almost all of the
+error. At each end temperature the errors at 3.0 and 3.6 V differ by under 7 uV, so the supply
+term holds away from 27 °C. At the other points the error stays under 0.08 mV.
+
+The release run at 40d70bd compared at -40, -10, 15, 40, 70, 100 and 125 °C and 3.3 V only, all
+points of its 2.5 °C fitting grid, with r_inj fitted (1.37 kohm at tt against the unit's 2.35
+kohm). Its errors (0.240, 0.278 and 0.200 mV at tt, slow_cold and fast_hot, all at 125 °C) came
+from that comparison, and we have not run the present bench in a whole sign-off run. The time
+constants in the table are the same in both runs.
+
+The wake-up is first order (no ringing), so the model's VREF is smooth where the circuit's
+overshoots by up to 22 mV during FC (slow_cold).
 
 In a chip's SystemVerilog bench:
 
