@@ -18,7 +18,11 @@ def values(folder, corner, figure, count):
     for run in folder.iterdir():
         match = pattern.match(run.name)
         if match:
-            found[int(match.group(match.lastindex))] = run / "run.log"
+            number = int(match.group(match.lastindex))
+            if number in found:
+                # two parameter settings of one sample: which one is meant is not the script's guess
+                raise SystemExit(f"{folder}: two folders for {corner} sample {number}: {found[number].parent.name}, {run.name}")
+            found[number] = run / "run.log"
     result = {}
     for number in range(1, count + 1):
         log = found.get(number)

@@ -210,6 +210,7 @@ wake restarts from IDLE and READY rises 78 edges after the code, one fewer than 
 |---|---|---|---|
 | each block's shortest bench at six crossing corners | `make crossings` | doc/crossings.md | every row met; vref_peak_v at 3.6 V and -40 °C (1.220 V worst) from the wake bench run again after the preset change |
 | VREF over 200 mismatch samples, TC over 30 at tt and slow_cold | `make mismatch_long` | doc/mismatch.md | sigma 9.75 mV; untrimmed TC above 60 ppm/°C in 2 of 30 samples at tt and 4 of 30 at slow_cold |
+| VREF and TC sigma by device group (mm_ok=0 outside it), 30 samples at tt and slow_cold, schematic | `make mismatch_groups` | doc/mismatch.md | emitter array 52 % and OTA 37 % of the VREF variance; array 60 % and resistors 4 % of the slope's |
 
 ## Pins
 
