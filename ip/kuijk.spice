@@ -1,7 +1,9 @@
 .include ip/resistor_units.spice
 
-* One 16-device unit tile of the emitter array. Self-heating is off (selft=0) because the thermal
-* node stalls the solver at zero current and when cold, and at 0.3 uA a device the rise is under 1 mK.
+* One 32-device unit tile of the emitter array, 8 x 4 in the layout. Every npn13G2 draws its own 10 %
+* emitter area, so 32 a tile leave 1.9 % sigma in the Q2/Q1 ratio (2.7 % with 16). Self-heating is off
+* (selft=0) because the thermal node stalls the solver at zero current and when cold, and at 0.12 uA a
+* device the rise is under 1 mK.
 .subckt descurve_npn_tile C E SUB
 XQ1  C C E SUB npn13G2 Nx=1 selft=0
 XQ2  C C E SUB npn13G2 Nx=1 selft=0
@@ -19,6 +21,22 @@ XQ13 C C E SUB npn13G2 Nx=1 selft=0
 XQ14 C C E SUB npn13G2 Nx=1 selft=0
 XQ15 C C E SUB npn13G2 Nx=1 selft=0
 XQ16 C C E SUB npn13G2 Nx=1 selft=0
+XQ17 C C E SUB npn13G2 Nx=1 selft=0
+XQ18 C C E SUB npn13G2 Nx=1 selft=0
+XQ19 C C E SUB npn13G2 Nx=1 selft=0
+XQ20 C C E SUB npn13G2 Nx=1 selft=0
+XQ21 C C E SUB npn13G2 Nx=1 selft=0
+XQ22 C C E SUB npn13G2 Nx=1 selft=0
+XQ23 C C E SUB npn13G2 Nx=1 selft=0
+XQ24 C C E SUB npn13G2 Nx=1 selft=0
+XQ25 C C E SUB npn13G2 Nx=1 selft=0
+XQ26 C C E SUB npn13G2 Nx=1 selft=0
+XQ27 C C E SUB npn13G2 Nx=1 selft=0
+XQ28 C C E SUB npn13G2 Nx=1 selft=0
+XQ29 C C E SUB npn13G2 Nx=1 selft=0
+XQ30 C C E SUB npn13G2 Nx=1 selft=0
+XQ31 C C E SUB npn13G2 Nx=1 selft=0
+XQ32 C C E SUB npn13G2 Nx=1 selft=0
 .ends descurve_npn_tile
 
 .subckt descurve_kuijk VDD VSS VG VA VB INL VBG VREF IMP ISNS
@@ -37,7 +55,9 @@ XMSN  ISNS VG VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
 XRINJ VBG INL VSS descurve_rinj
 
 * core resistors from one 2.36 kohm unit (ip/resistor_units.py)
-* units R1 = R2 = 50, R3 = 6, R4 = R5 = 337, Rinj = 1: (R1 + 2 Rinj)/R3 sets the PTAT gain, R4 the level
+* units R1 = R2 = 52, R3 = 6, R4 = R5 = 346, Rinj = 1: (R1 + 2 Rinj)/R3 sets the PTAT gain, R4 the level
+* 54/6 rather than 52/6: at half the current density of 16-device tiles VBE1 is 18 mV lower and falls
+* faster with temperature; 346 units put the flat VREF at 1.200 V
 XR1   INL VA VSS descurve_r12
 XR2   INL VB VSS descurve_r12
 XR3   VB  C2 VSS descurve_r3

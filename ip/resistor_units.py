@@ -8,9 +8,9 @@ UNIT = {"w": "1u", "l": "8.87u", "b": "0"}
 
 # chain name: (units, resistors built from it)
 CHAINS = {
-    "descurve_r12": (50, "R1 and R2"),
+    "descurve_r12": (52, "R1 and R2"),
     "descurve_r3": (6, "R3"),
-    "descurve_r45": (337, "R4 and R5"),
+    "descurve_r45": (346, "R4 and R5"),
     "descurve_rinj": (1, "Rinj"),
 }
 

@@ -66,8 +66,9 @@ def via(parent, bottom, top, x, y, columns=1, rows=1):
 # EMITTER ARRAY GRID
 # At this pitch the substrate rings of neighbouring npn13G2 coincide, so the array shares one ring grid.
 NPN_PITCH_X, NPN_PITCH_Y = 5.8, 6.21
-NPN_COLUMNS, NPN_ROWS = 14, 14            # 12 x 12 active devices inside a ring of dummies
-Q3_ROWS = range(5, 9)             # Q3 replica in a 15th column, beside the array's centre rows
+TILE_COLUMNS, TILE_ROWS = 8, 4            # one tile of ip/kuijk.spice; Q1 the centre tile of 3 x 3
+NPN_COLUMNS, NPN_ROWS = 3 * TILE_COLUMNS + 2, 3 * TILE_ROWS + 2    # active devices inside a ring of dummies
+Q3_ROWS = range(TILE_ROWS + 1, 2 * TILE_ROWS + 1)    # Q3 replica in one more column, beside the centre rows
 ARRAY_X0, ARRAY_Y0 = 8.0, 8.5                 # centre of the bottom-left dummy
 VSS_BUS = (2.0, 3.0)                  # VSS bus on Metal1
 VA_Y, C2_Y = 1.75, 2.55           # collector lines on Metal2, above each device's centre
@@ -156,7 +157,7 @@ def draw_array(layout):
             dummy = i in (0, NPN_COLUMNS - 1) or j in (0, NPN_ROWS - 1)
             npn(cell, x, y, dummy)
             if not dummy:
-                q1 = 5 <= i <= 8 and 5 <= j <= 8
+                q1 = TILE_COLUMNS < i <= 2 * TILE_COLUMNS and TILE_ROWS < j <= 2 * TILE_ROWS
                 via(cell, "Metal1", "Metal2", x + 0.7, y + (VA_Y if q1 else C2_Y))
         right = xs[NPN_COLUMNS] + 2.9 if j in Q3_ROWS else xs[NPN_COLUMNS - 1] + 2.9
         rect(cell, "Metal2", xs[0] - 3.05, y - 0.785, right + 0.15, y + 0.77)
@@ -250,7 +251,7 @@ def draw_array(layout):
 
     # VSS VSS_BUS AND NL PINS
     rect(cell, "Metal1", xs[0] - 3.05, VSS_BUS[0], low.right + 12.0, VSS_BUS[1])
-    for x in (xs[1], xs[6], xs[11], low.right + 10.0):
+    for x in (xs[1], xs[NPN_COLUMNS // 2], xs[NPN_COLUMNS - 2], low.right + 10.0):
         pad("VSS", x, sum(VSS_BUS) / 2, 2.0)
     for k, net in enumerate(["IMP", "INL_SINK", "PD_HV", "PDB_HV"]):
         x, y = mos_left + 1.0 + 2.6 * k, 3.7 + 0.7 * k
@@ -281,6 +282,9 @@ RESISTORS = [("RINJ", "descurve_rinj", "VBG", "INL"), ("R3", "descurve_r3", "VB"
              ("R1", "descurve_r12", "INL", "VA"), ("R2", "descurve_r12", "INL", "VB"),
              ("R4", "descurve_r45", "VA", "VSS"), ("R5", "descurve_r45", "VB", "VSS")]
 MATCHED = {"R1": "R2", "R4": "R5"}
+# Room for the trim's fine ladder: the rest of the middle row, beside R3, drawn as dummies until the
+# ladder is built (about 130 units for a 1.5 mV step, and a few more for its ends)
+TRIM_ROOM = 136
 RESISTOR_PADS = ["VSS", "INL", "VA", "VB", "C2", "VBG", "VSS"]
 
 # GEOMETRY in um, from the rppd PCell (origin at the body's lower left)
@@ -294,12 +298,11 @@ STRAP_TRACK = 0.55  # 0.3 um wires, one via pad apart
 STRIP = 0.8  # ptap1 strip width
 
 
-def grid(total):
-    """Odd rows and columns, about square with a 12 um row pitch."""
-    rows = max(1, round(math.sqrt(total * UNIT_PITCH / 12.0)))
-    rows += 1 - rows % 2
-    cols = math.ceil(total / rows)
-    return rows, cols + 1 - cols % 2
+def grid(total, middle):
+    """Odd rows and columns; the middle row holds Rinj, R3 and the trim's room exactly."""
+    cols = middle + 1 - middle % 2
+    rows = math.ceil(total / cols)
+    return rows + 1 - rows % 2, cols
 
 
 def assign(rows, cols):
@@ -328,6 +331,10 @@ def assign(rows, cols):
                 choice = next(member for member in group if need[member])
             need[choice] -= 1
             names[r, c] = choice
+        if name == "R3":
+            for slot in order[start:start + TRIM_ROOM]:
+                names[slot] = "DUMMY"
+            start += TRIM_ROOM
     for slot in order[start:]:
         names[slot] = "DUMMY"
     return names
@@ -374,8 +381,18 @@ def links(names, rows, cols):
                 edge = -1 if a[1] + b[1] < cols - 1 else cols
                 rise(net, edge, [run(net, a, edge), run(net, b, edge)])
         to_edge(last, (*units[-1], SIDES[len(units) % 2]))
+    # Dummies that reach a row's end are strapped head to head to its end dummy, which sits on the spine;
+    # the rest run to the spine each.
+    strapped = set()
+    for r in range(rows):
+        for columns, step in ((range(cols), -1), (range(cols - 1, -1, -1), 0)):
+            for c in columns:
+                if names[r, c] != "DUMMY":
+                    break
+                strapped.add((r, c))
+                straps += [(r, side, c + step) for side in SIDES]
     for (r, c), owner in names.items():
-        if owner == "DUMMY":
+        if owner == "DUMMY" and (r, c) not in strapped:
             to_edge("VSS", (r, c, "bottom"))
             to_edge("VSS", (r, c, "top"))
     return straps, runs, risers
@@ -396,8 +413,8 @@ def colour(items, span, gap):
 
 def draw_resistors(layout):
     cell = layout.create_cell("descurve_resistors")
-    total = sum(resistor_units.CHAINS[chain][0] for _, chain, _, _ in RESISTORS)
-    rows, cols = grid(total)
+    units = {name: resistor_units.CHAINS[chain][0] for name, chain, _, _ in RESISTORS}
+    rows, cols = grid(sum(units.values()) + TRIM_ROOM, units["RINJ"] + units["R3"] + TRIM_ROOM)
     names = assign(rows, cols)
     straps, runs, risers = links(names, rows, cols)
     bus_nets = sorted({riser["net"] for riser in risers if riser["bus"]}, key=RESISTOR_PADS.index)

@@ -136,3 +136,12 @@ The schematic peaked at 1.203 V, the extracted core at 1.262 V, 3.6 us after PD 
   the bias cell is still being started while the preset needs it (doc/attempts/vref_peak_v.md).
 - vref_peak_v is now 1.201 V at fast_cold and 1.220 V at slow_cold_high (extracted core, the wake
   bench alone, doc/crossings.md).
+
+## VREF 12 mV low on the extracted core with 32-device tiles (tc, tt)
+The schematic gave 1.2002 V at 27 °C and the extracted core 1.1884 V, with a different tilt.
+- Cause: the solver, not the layout. Q1 and Q2 carried the same current, yet the Q2 devices reported
+  a negative base current and ΔVBE came out 1.27 mV short of what 32 against 256 devices give at that
+  current. KLU's factorisation of the larger netlist converged to that point with no warning; the
+  same deck with Sparse gives 1.2002 V, and a tighter reltol did not move KLU's answer.
+- Fix: Sparse in the sign-off options. It was also faster on this netlist: the start-up bench at tt
+  took 7.5 minutes against 9.75 with KLU, both runs side by side.
