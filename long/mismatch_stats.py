@@ -56,6 +56,7 @@ def main(arguments):
     parser.add_argument("count", type=int)
     parser.add_argument("ranges", nargs="+", help="FIRST-LAST, samples counted from 1")
     parser.add_argument("--above", type=float, help="also count the samples above this value")
+    parser.add_argument("--each", action="store_true", help="also print every sample's value")
     options = parser.parse_args(arguments)
 
     samples = values(options.folder, options.corner, options.figure, options.count)
@@ -75,6 +76,10 @@ def main(arguments):
             above = sorted(number for number, value in part.items() if value is not None and value > options.above)
             line += f", above {options.above:g}: {len(above)} {above}"
         print(line)
+
+    if options.each:
+        for number, value in sorted(samples.items()):
+            print(f"{options.corner} {options.figure} sample {number}: {'none' if value is None else f'{value:.6g}'}")
 
     missing = sorted(number for number, value in samples.items() if value is None)
     if missing:

@@ -47,6 +47,15 @@ class MismatchStats(unittest.TestCase):
                 self.assertIn(f"largest = 70 (sample {where})", output)
                 self.assertIn("above 60: 2", output)
 
+    def test_each_sample_in_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "slow_cold", [1.25, 0.5, None])
+            code, output = run(folder, "slow_cold", "vref_mv", "3", "1-3", "--each")
+        self.assertEqual(code, 1, output)
+        lines = [line for line in output.splitlines() if " sample " in line and ":" in line]
+        self.assertEqual(lines, ["slow_cold vref_mv sample 1: 1.25", "slow_cold vref_mv sample 2: 0.5",
+                                 "slow_cold vref_mv sample 3: none"])
+
     def test_other_corner_not_read(self):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "tt", [1.0, 2.0])
