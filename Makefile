@@ -9,7 +9,7 @@ KLAYOUT := bash layout/klayout.sh
 CORE_GDS := build/layout/descurve_core.gds
 FLOW_GDS := build/flow/results/ihp-sg13g2/descurve_seq/base/6_final.gds
 
-.PHONY: build layout extracted rules picture flow seq_picture sim seq model_params datasheet_plots test unit deps crossings mismatch_long mismatch_groups clean $(BENCHES)
+.PHONY: build layout extracted rules picture flow seq_picture sim seq model_params datasheet_plots test unit deps crossings mismatch_long mismatch_groups wake_mc clean $(BENCHES)
 
 build: build/$(SEQ_TOP).so extracted
 
@@ -101,6 +101,9 @@ mismatch_long: build
 # about an hour at -j 2
 mismatch_groups:
 	bash long/mismatch_groups.sh
+
+wake_mc: build
+	bash long/wake_mc.sh
 
 clean:
 	rm -rf build

@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "long/mismatch_groups.py"
+# the netlists of one design, frozen so that the counts below stay known
+IP = ROOT / "tests/cases/mismatch_groups/ip"
 sys.path.insert(0, str(ROOT / "long"))
 import mismatch_groups  # noqa: E402
 
@@ -22,7 +24,7 @@ def run(*arguments):
 
 
 def copy_ip(folder):
-    shutil.copytree(ROOT / "ip", Path(folder) / "ip")
+    shutil.copytree(IP, Path(folder) / "ip")
     return Path(folder) / "ip"
 
 
@@ -46,7 +48,7 @@ class Rewrite(unittest.TestCase):
             self.assertEqual(code, 0, output)
             self.assertIn("mp: 6 kit device lines keep their mismatch, 594 get mm_ok=0", output)
             changed = 0
-            for path in sorted((ROOT / "ip").glob("*.spice")):
+            for path in sorted(IP.glob("*.spice")):
                 before = path.read_text().splitlines()
                 after = (ip / path.name).read_text().splitlines()
                 self.assertEqual(len(before), len(after))
@@ -72,7 +74,7 @@ class Rewrite(unittest.TestCase):
             ip = copy_ip(folder)
             code, output = run("rewrite", folder, "all")
             self.assertEqual(code, 0, output)
-            for path in (ROOT / "ip").glob("*.spice"):
+            for path in IP.glob("*.spice"):
                 self.assertEqual(path.read_text(), (ip / path.name).read_text())
             code, output = run("rewrite", folder, "none")
             self.assertIn("0 kit device lines keep their mismatch, 600 get mm_ok=0", output)
