@@ -12,18 +12,19 @@ XMN5 core_pmos_gate SU degeneration VSS sg13_hv_nmos w=10u l=4u
 * degeneration, 96 kohm in ten 18u legs
 XR1 degeneration VSS VSS rppd w=0.5u l=18u b=9
 
-* VBN: unit W/L = 2.4u/48u carries 0.27 uA at tt (0.20 slow_cold, 0.39 fast_hot); long for sink matching
-* four units: 1 uA charges the OTA's sink gates (about 3 pF) in a few us
-XMP3 VBN core_pmos_gate VDD VDD sg13_hv_pmos w=4u l=10u ng=4
+* VBN: unit W/L = 2.4u/48u carries 0.40 uA at tt (0.30 slow_cold, 0.59 fast_hot); long for sink matching
+* six core units into the four-unit diode: the OTA's tail and sinks at 1.5 times the core's unit, since
+* the OTA's gm alone holds VG to VDD's ripple at 10 kHz; 1.6 uA charges the sink gates in a few us
+XMP3 VBN core_pmos_gate VDD VDD sg13_hv_pmos w=6u l=10u ng=6
 XMN6 VBN VBN VSS VSS sg13_hv_nmos w=9.6u l=48u ng=4
 
-* VBP: unit W/L = 1u/10u carries 0.27 uA at tt (0.20 slow_cold, 0.39 fast_hot)
+* VBP: unit W/L = 1u/10u carries 0.40 uA at tt (0.30 slow_cold, 0.59 fast_hot)
 * taken from VBN so that the OTA's tail never runs ahead of its folding sinks at wake-up
 XMN13 VBP VBN VSS VSS sg13_hv_nmos w=2.4u l=48u
 XMP9 VBP VBP VDD VDD sg13_hv_pmos w=1u l=10u
 
-* VCN: replica of the OTA's NMOS cascode (10u/2u, one unit current) over a diode that puts its source,
-* and so the folding nodes, at 0.66-0.81 V
+* VCN: replica of the OTA's NMOS cascode (10u/2u, at two thirds of its current) over a diode that puts
+* its source, and so the folding nodes, at 0.65-0.80 V
 XMP4 VCN core_pmos_gate VDD VDD sg13_hv_pmos w=1u l=10u
 XMN7 VCN VCN cascode_foot VSS sg13_hv_nmos w=10u l=2u
 XMN8 cascode_foot cascode_foot VSS VSS sg13_hv_nmos w=2u l=10u

@@ -106,7 +106,7 @@ XMOC   COLLECTOR KICKB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMOB   FEED KICKB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * WIRE LOADS
-Cw_vg     VG VSS 10f               $ 80 um to the core's edge
+Cw_vg     VG VDD 10f               $ 80 um to the core's edge, between VDD shields as in the core
 Cw_isns   ISNS VSS 10f
 Cw_dead   DEAD VSS 3f              $ 20 um inside the cell
 Cw_biasok BIASOK VSS 3f

@@ -585,13 +585,20 @@ def draw_ota(layout):
         via(cell, "Metal1", "Metal3", x, 3.7, 2, 2)
 
     # SUBSTRATE AND WELL TIES
+    # The input pair sits in a well of its own on the tail (pair_lift up), tied by two ntap rails, 1.8 um
+    # of PWell (NW.b1) from the VDD well, which keeps a strip under the pair and the block on the right.
+    pair_lift = 3.6
     place(cell, pcell(layout, "ptap1", w="102u", l="1u"), 2.0, 3.2)
     place(cell, pcell(layout, "ptap1", w="54u", l="1u"), 2.0, 31.8)
     place(cell, pcell(layout, "ntap1", w="102u", l="1u"), 2.0, 34.2)
-    place(cell, pcell(layout, "ntap1", w="102u", l="1u"), 2.0, 62.0)
-    rect(cell, "NWell", 1.0, 33.5, 104.8, 63.7)
+    place(cell, pcell(layout, "ntap1", w="23.5u", l="1u"), 80.5, 62.0)
+    rect(cell, "NWell", 1.0, 33.5, 79.8, 37.45)
+    rect(cell, "NWell", 79.8, 33.5, 104.8, 69.1)
+    for y in (39.9, 62.0 + pair_lift):
+        place(cell, pcell(layout, "ntap1", w="75u", l="1u"), 2.0, y)
+    rect(cell, "NWell", 1.0, 39.25, 78.0, 63.7 + pair_lift)
     # one ThickGateOx over the whole part: the PCells' own sit closer than TGO.e allows
-    rect(cell, "ThickGateOx", 1.0, 2.8, 105.0, 64.0)
+    rect(cell, "ThickGateOx", 1.0, 2.8, 105.0, 96.0)
     for x in (17.0, 70.0):
         trunk(cell, x, 3.0, 34.7)
         via(cell, "Metal1", "Metal3", x, 34.7, 2, 2)
@@ -647,8 +654,8 @@ def draw_ota(layout):
         via12(cell, x, y)
         track(cell, "Metal2", x, t, y)
         via23(cell, t, y)
-    trunk(cell, fold_plus, 6.3, 55.0)
-    trunk(cell, fold_minus, 6.75, 51.5)
+    trunk(cell, fold_plus, 6.3, 55.0 + pair_lift)
+    trunk(cell, fold_minus, 6.75, 51.5 + pair_lift)
 
     # TAIL XM1
     xm1, gate1 = ota_mos(cell, "pmosHV", 4, 10, 16.0, 35.8, ng=4)
@@ -658,14 +665,17 @@ def draw_ota(layout):
         via12(cell, s, 36.3)
     track(cell, "Metal2", xm1[1], xm1[3], 36.3)
     via23(cell, 30.0, 36.3)
-    trunk(cell, 30.0, 36.3, 58.5)
+    trunk(cell, 30.0, 36.3, 58.5 + pair_lift)
+    via13(cell, 30.0, 40.4)
     via13(cell, 21.0, gate1)
     trunk(cell, 21.0, 3.0, gate1)
 
     # INPUT PAIR XM2 (A) / XM3 (B): two rows of ten 10u fingers, common centroid, dummies at the ends
     rows = [(39.0, True, "DABBAABBAABD", 37.9, 38.45, (40.5, 44.0, 47.5)),
             (50.0, False, "DBAABBAABBAD", 61.15, 60.6, (58.5, 55.0, 51.5))]
-    for y, down, pattern, y_va, y_vb, (y_tail, y_fp, y_fm) in rows:
+    for y, down, pattern, y_va, y_vb, row_tracks in rows:
+        y, y_va, y_vb = y + pair_lift, y_va + pair_lift, y_vb + pair_lift
+        y_tail, y_fp, y_fm = (v + pair_lift for v in row_tracks)
         for i, unit in enumerate(pattern):
             x = 2.0 + 6.3 * i
             s, _ = ota_mos(cell, "pmosHV", 10, 5, x, y, down=down, reach=0.95)
@@ -680,18 +690,18 @@ def draw_ota(layout):
         for yt, t in [(y_va, 10.0), (y_vb, 7.0)]:
             track(cell, "Metal2", 7.0, 70.0, yt)
             via23(cell, t, yt)
-    trunk(cell, 7.0, 3.0, 60.6)
-    trunk(cell, 10.0, 3.0, 61.15)
+    trunk(cell, 7.0, 3.0, 60.6 + pair_lift)
+    trunk(cell, 10.0, 3.0, 61.15 + pair_lift)
     # pSD over whole rows: the PCells' own sit closer than pSD.b allows
-    rect(cell, "pSD", 1.82, 38.6, 77.16, 60.4)
-    # dummies: gates, strips and rails on VDD
+    rect(cell, "pSD", 1.82, 38.6 + pair_lift, 77.16, 60.4 + pair_lift)
+    # dummies: gates, strips and rails on the tail, between the pair's two ntap rails
     for xl, xr, rail in [(2.07, 7.53, (1.2, 2.23)), (71.45, 76.83, (76.75, 77.6))]:
-        rect(cell, "Metal1", rail[0], 34.5, rail[1], 62.5)
-        rect(cell, "Metal1", min(rail[0], xl), 49.3, max(rail[1], xr + 0.08), 49.7)
-        m1(cell, xl, 49.0, 50.0)
-        m1(cell, xr, 49.0, 50.0)
-        rect(cell, "Metal1", min(rail[0], xl + 0.4), 37.6, max(rail[1], xr - 0.4), 38.6)
-        rect(cell, "Metal1", min(rail[0], xl + 0.4), 60.35, max(rail[1], xr - 0.4), 61.4)
+        rect(cell, "Metal1", rail[0], 39.9, rail[1], 62.5 + pair_lift)
+        rect(cell, "Metal1", min(rail[0], xl), 49.3 + pair_lift, max(rail[1], xr + 0.08), 49.7 + pair_lift)
+        m1(cell, xl, 49.0 + pair_lift, 50.0 + pair_lift)
+        m1(cell, xr, 49.0 + pair_lift, 50.0 + pair_lift)
+        rect(cell, "Metal1", min(rail[0], xl + 0.4), 37.6 + pair_lift, max(rail[1], xr - 0.4), 38.6 + pair_lift)
+        rect(cell, "Metal1", min(rail[0], xl + 0.4), 60.35 + pair_lift, max(rail[1], xr - 0.4), 61.4 + pair_lift)
 
     # LOAD MIRROR XM8/XM9, CASCODES XM10/XM11, PULL-UPS XM12/XM13
     xm13, gate13 = ota_mos(cell, "pmosHV", 1, 0.5, 79.0, 35.8, reach=0.3)
@@ -718,14 +728,27 @@ def draw_ota(layout):
     via12(cell, xm10[0], 41.0)
     track(cell, "Metal2", xm10[0], 86.5, 41.0)
     via23(cell, 86.5, 41.0)
-    # output node
-    trunk(cell, 95.0, 3.0, 41.0)
+    # output node, up to the compensation gates
+    trunk(cell, 95.0, 3.0, 82.4)
     via12(cell, xm11[1], 41.0)
     track(cell, "Metal2", xm11[1], 95.0, 41.0)
     via23(cell, 95.0, 41.0)
     via12(cell, xm12[1], 36.3)
     track(cell, "Metal2", 95.0, xm12[1], 36.3)
     via23(cell, 95.0, 36.3)
+    # VDD SHIELDS OF THE OUTPUT AND VG
+    # Metal2 under the VG_OTA and VG trunks from the pads to the VDD well, round the output's Metal2 at
+    # 17.5 and onto the VDD trunk's via at 34.7; Metal1 under that output track; a Metal3 trunk
+    # between VG and IMP
+    rect(cell, "Metal2", 93.8, 0.0, 99.8, 17.0)
+    rect(cell, "Metal2", 95.6, 17.0, 99.8, 18.0)
+    rect(cell, "Metal2", 93.8, 18.0, 99.8, 35.0)
+    rect(cell, "Metal1", 62.6, 16.9, 94.3, 18.3)
+    rect(cell, "Metal1", 93.9, 16.4, 94.3, 18.3)
+    via12(cell, 94.1, 16.6)
+    trunk(cell, 99.5, 4.5, 54.0)
+    for y in (10.0, 30.0):
+        via23(cell, 99.5, y)
     # PDB_HV and VCP gates
     for x in (xm13[0] + 0.44, xm12[0] + 0.44):
         via12(cell, x, gate13)
@@ -750,8 +773,12 @@ def draw_ota(layout):
         via12(cell, source, 47.5)
     track(cell, "Metal2", xm16[0], 96.5, 47.5)
     via23(cell, 96.5, 47.5)
-    trunk(cell, 96.5, 34.7, 47.5)
+    trunk(cell, 96.5, 34.7, 70.3)
     via13(cell, 96.5, 34.7)
+    # the VDD ntap rails at the top and under the compensation gates, cut off from the bottom one by
+    # the pair's well
+    via13(cell, 96.5, 62.5)
+    via13(cell, 96.5, 70.3)
     rect(cell, "Metal1", xm16[0] + 0.31, gate16 - 0.09, xm17[1] - 0.46, gate16 + 0.09)
     trunk(cell, 92.0, gate13, gate16)
     via13(cell, 92.0, gate16)
@@ -794,11 +821,22 @@ def draw_ota(layout):
     rect(cell, "TopMetal1", 39.18, 7.68, 40.82, 13.0)
     rect(cell, "Metal5", 2.0, 3.3, 4.0, 11.4)
     via(cell, "Metal1", "Metal5", 3.0, 3.7, 2, 2)
-    place(cell, pcell(layout, "cmim", w="48.3u", l="48.3u"), 55.0, 8.0)
-    via(cell, "Metal3", "TopMetal1", 95.0, 6.0, 2, 2)
-    rect(cell, "TopMetal1", 94.18, 5.18, 95.82, 9.0)
-    rect(cell, "Metal5", 101.7, 56.0, 103.3, 62.9)
-    via(cell, "Metal1", "Metal5", 102.5, 62.5, 2, 2)
+
+    # XC1A/XC1B: two rows of five 10u fingers above the pair, gates joined between the rows, sources
+    # and drains onto an ntap rail each, in a VDD well joined to the load's
+    x0, y_a, y_b = 49.0, 71.4, 83.4
+    strips_a, _ = ota_mos(cell, "pmosHV", 50, 10, x0, y_a, ng=5)
+    strips_b, _ = ota_mos(cell, "pmosHV", 50, 10, x0, y_b, ng=5, down=True)
+    rect(cell, "Metal1", x0 + 1.0, y_a + 10.31, x0 + 51.0, y_b - 0.31)
+    via13(cell, 95.0, 82.4)
+    for y in (69.8, y_b + 10.6):
+        place(cell, pcell(layout, "ntap1", w="55.5u", l="1u"), x0 - 0.5, y)
+    for x in strips_a:
+        m1(cell, x, 70.3, y_a + 0.2)
+    for x in strips_b:
+        m1(cell, x, y_b + 9.8, y_b + 11.1)
+    rect(cell, "Metal1", 103.2, 70.3, 103.6, y_b + 11.1)
+    rect(cell, "NWell", x0 - 1.5, 69.1, 104.8, y_b + 12.3)
 
     # OUTLINE: prBoundary 1 um clear of the shapes at the sides and the top
     box = cell.dbbox()
@@ -817,6 +855,15 @@ SIGNAL_WIDTH = 0.6
 PORTS = ["VDD", "VSS", "VG", "VG_OTA", "INL", "INL_SINK", "VBG", "VREF", "ISNS", "PD_HV", "PDB_HV",
          "VBP", "VBN", "VCP", "VCN"]
 INTERNAL = ["VA", "VB", "C2", "IMP"]
+# VG and VG_OTA run last, between the VDD track and a VDD shield track, over a Metal2 VDD plane that
+# reaches up under their stubs: whatever VG couples to must follow VDD, since the OTA's gm alone
+# supplies the current that VDD's ripple drives into VG's other capacitance (doc/failures.md). No other
+# stub crosses them there, and their own stubs cross only the tracks of IMP and ISNS, whose pads lie
+# beyond theirs.
+SHIELDED = ["VG", "VG_OTA"]
+CHANNEL = INTERNAL + [net for net in PORTS if net not in SHIELDED + ["VDD"]] + ["VDD"] + SHIELDED
+SHIELD_WIDTH = 2.0
+SHIELD_VIA_PITCH = 20.0
 
 
 def assemble(layout, parts):
@@ -833,7 +880,8 @@ def assemble(layout, parts):
 
     # CHANNEL: one track a net, ports out to the left edge
     y = CHANNEL_TOP
-    for net in INTERNAL + PORTS:
+    tracks = {}
+    for net in CHANNEL:
         if net not in stubs:
             raise SystemExit(f"no part has a pad on {net}")
         width = POWER_WIDTH if net in ("VDD", "VSS") else SIGNAL_WIDTH
@@ -841,6 +889,7 @@ def assemble(layout, parts):
         left = 0.0 if net in PORTS else min(left for left, _ in stubs[net])
         right = max(right for _, right in stubs[net])
         rect(top, "Metal4", left, track_bottom, right, track_top)
+        tracks[net] = (track_bottom, track_top, right)
         for stub_left, stub_right in stubs[net]:
             rect(top, "Metal3", stub_left, track_bottom, stub_right, 0.0)
             columns = max(1, int((stub_right - stub_left - 0.2) / 0.41))
@@ -849,7 +898,34 @@ def assemble(layout, parts):
         if net in PORTS:
             label(top, "Metal4", net, 0.5, (track_bottom + track_top) / 2)
         y = track_bottom - TRACK_SPACE
+        if net == SHIELDED[-1]:
+            y = shield(top, stubs, tracks, y)
     return top
+
+
+def shield(top, stubs, tracks, y):
+    """The VDD shield track under SHIELDED, the Metal2 plane from it up to the VDD track and under
+    SHIELDED's stubs up to the parts, joined to both tracks; returns the next y."""
+    bottom, right = y - SHIELD_WIDTH, max(tracks[net][2] for net in SHIELDED)
+    rect(top, "Metal4", 0.0, bottom, right, y)
+    vdd_bottom, vdd_top, vdd_right = tracks["VDD"]
+    rect(top, "Metal2", 0.0, bottom, right, vdd_top)
+    for net in SHIELDED:
+        for stub_left, stub_right in stubs[net]:
+            rect(top, "Metal2", stub_left - 0.5, vdd_top, stub_right + 0.5, 0.0)
+    # vias from the plane up to both VDD tracks, clear of the stubs that reach them
+    crossing = [(left - 1.0, stub_right + 1.0) for net in SHIELDED + ["VDD"] for left, stub_right in stubs[net]]
+    x = 1.5
+    while x < right - 0.5:
+        if not any(left < x < stub_right for left, stub_right in crossing):
+            for y_via, end in (((vdd_bottom + vdd_top) / 2, vdd_right), (y - SHIELD_WIDTH / 2, right)):
+                if x < end - 0.5:
+                    via(top, "Metal2", "Metal4", x, y_via)
+                    rect(top, "Metal3", x - 0.25, y_via - 0.25, x + 0.25, y_via + 0.25)  # M3.d
+            x += SHIELD_VIA_PITCH
+        else:
+            x += 0.5
+    return bottom - TRACK_SPACE
 
 
 if __name__ == "__main__":
