@@ -9,7 +9,7 @@ KLAYOUT := bash layout/klayout.sh
 CORE_GDS := build/layout/descurve_core.gds
 FLOW_GDS := build/flow/results/ihp-sg13g2/descurve_seq/base/6_final.gds
 
-.PHONY: build layout extracted rules picture flow seq_picture sim seq model_params datasheet_plots test unit deps crossings mismatch_long clean $(BENCHES)
+.PHONY: build layout extracted rules picture flow seq_picture sim seq model_params datasheet_plots test unit deps crossings mismatch_long psrr_variants clean $(BENCHES)
 
 build: build/$(SEQ_TOP).so extracted
 
@@ -96,6 +96,9 @@ crossings: build
 
 mismatch_long: build
 	bash long/mismatch_long.sh
+
+psrr_variants: build
+	bash long/psrr_variants.sh
 
 clean:
 	rm -rf build

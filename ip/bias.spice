@@ -30,10 +30,11 @@ XMN7 VCN VCN cascode_foot VSS sg13_hv_nmos w=10u l=2u
 XMN8 cascode_foot cascode_foot VSS VSS sg13_hv_nmos w=2u l=10u
 
 * VCP: replica of the OTA's PMOS cascode (4u/2u, one unit current) under a diode that puts its source
-* 0.65-0.86 V below VDD
+* 0.65-0.86 V below VDD; the diode 6u wide for the VBN unit's 1.5 times current, since at 4u the OTA's
+* output cascode left saturation at fast_hot
 XMN9 VCP VBN VSS VSS sg13_hv_nmos w=2.4u l=48u
 XMP5 VCP VCP cascode_head VDD sg13_hv_pmos w=4u l=2u
-XMP6 cascode_head cascode_head VDD VDD sg13_hv_pmos w=4u l=4u
+XMP6 cascode_head cascode_head VDD VDD sg13_hv_pmos w=6u l=4u
 
 * power-down: every line to its off rail
 XMP7 VBP PDB_HV VDD VDD sg13_hv_pmos w=1u l=0.5u

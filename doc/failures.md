@@ -136,3 +136,44 @@ The schematic peaked at 1.203 V, the extracted core at 1.262 V, 3.6 us after PD 
   the bias cell is still being started while the preset needs it (doc/attempts/vref_peak_v.md).
 - vref_peak_v is now 1.201 V at fast_cold and 1.220 V at slow_cold_high (extracted core, the wake
   bench alone, doc/crossings.md).
+
+## Supply rejection 50 dB on the schematic, 83 dB extracted (psrr, every corner)
+psrr at 10 kHz was 49.0-50.7 dB on the schematic at the nine corners of long/crossings.toml, 83.4 dB
+on the extracted core at tt and 66.5 dB there with Magic's VDD-VA (59 fF) and VDD-VB (57 fF)
+capacitors taken out. We split the error by superposition: each device's VDD terminal driven alone
+in an AC run of the psrr deck (the parts sum to the whole), and Magic's capacitors put onto the
+schematic one at a time. Figures are at tt and 10 kHz.
+
+| term | schematic | extracted |
+|---|---|---|
+| OTA input pair, bulk on VDD | -47.2 dB, -90° | -47.9 dB, -112° (-47.1 with VDD-VA and VDD-VB) |
+| VG: MP, its copies, the compensation capacitor, start-up | -57.0 dB, +86° | -45.3 dB, +69° |
+| OTA load mirror | -65.6 dB, -114° | -59.9 dB, -112° |
+| sum, VREF | -49.8 dB | -83.4 dB |
+
+- Cause, schematic: the pair's bulk on VDD. The body effect moved the tail by a quarter of VDD's
+  ripple, and the pair's gate capacitance coupled the tail into VA and VB, whose impedances differ
+  (Q1's diode against R3 and Q2), so equal currents became an input error. It is an input error
+  and a current through a capacitance, so it rises 20 dB a decade and does not depend on the loop
+  gain: halving the compensation capacitor left it unchanged.
+- Cause, extraction: VG must follow VDD, so VDD's ripple drives a current into every capacitance
+  from VG (or VG_OTA) to a node that does not follow VDD, and only the OTA's gm supplies it. That
+  too is an input error, opposite in sign to the pair's. The schematic's VG term came from about
+  25 fF of such capacitance, the extracted one from about 90 fF: VG to VSS (32 fF) and VG_OTA to VSS
+  (15.6 fF) and to INL (15.5 fF), mostly the two 430 um tracks from the OTA to the core's left edge.
+  Put onto the schematic alone they raised psrr by 6.6, 2.6 and 2.6 dB; VDD-VB and VDD-VA moved it
+  by -1.6 and +0.7 dB, all of Magic's capacitors on these nets together to 76.4 dB. On the extracted
+  core the VG term grew to the size of the pair's and cancelled it, and VDD-VA and VDD-VB (the
+  pair's gate wiring over its VDD well) tipped the balance by 16.9 dB.
+- Fix: the pair's bulk on its tail, in a well of its own (layout/core.py lifts the pair 3.6 um for
+  the 1.8 um of PWell and a second tail ntap rail); Magic's VDD-VA and VDD-VB went to 1-2 fF.
+- Fix: VG's other capacitance referenced to VDD. The compensation capacitor is two PMOS gates with
+  source, drain and bulk on VDD (3.9-4.2 pF) instead of the MIM, whose top plate carries 7 fF to the
+  substrate in Magic's extraction. VG and VG_OTA run last in the channel, between the VDD track and a
+  VDD shield track over a Metal2 VDD plane that reaches under their stubs, so no other net's stub
+  crosses them; in the OTA part Metal2 and Metal1 VDD lie under the output's trunk and track and a
+  Metal3 VDD trunk between the VG and IMP trunks. The start-up's estimated VG wire load is to VDD,
+  for a route between VDD shields. VG to VSS is now 1.2 fF and VG_OTA to VSS 3.9 fF.
+- Fix: the OTA's tail and sinks at 1.5 times the current (six core units into VBN's four-unit
+  diode in the bias cell), so the pair's gm went from 11.5 to 16.1 uS and every VG term fell by
+  2.9 dB. idd_active at tt is 21.0 uA in the psrr deck's operating point (limit 30).
