@@ -598,7 +598,7 @@ def draw_ota(layout):
         place(cell, pcell(layout, "ntap1", w="75u", l="1u"), 2.0, y)
     rect(cell, "NWell", 1.0, 39.25, 78.0, 63.7 + pair_lift)
     # one ThickGateOx over the whole part: the PCells' own sit closer than TGO.e allows
-    rect(cell, "ThickGateOx", 1.0, 2.8, 105.0, 96.0)
+    rect(cell, "ThickGateOx", 1.0, 2.8, 105.0, 104.0)
     for x in (17.0, 70.0):
         trunk(cell, x, 3.0, 34.7)
         via(cell, "Metal1", "Metal3", x, 34.7, 2, 2)
@@ -666,6 +666,7 @@ def draw_ota(layout):
     track(cell, "Metal2", xm1[1], xm1[3], 36.3)
     via23(cell, 30.0, 36.3)
     trunk(cell, 30.0, 36.3, 58.5 + pair_lift)
+    # the tail onto the pair's lower ntap rail: the pair's bulk
     via13(cell, 30.0, 40.4)
     via13(cell, 21.0, gate1)
     trunk(cell, 21.0, 3.0, gate1)
@@ -729,7 +730,7 @@ def draw_ota(layout):
     track(cell, "Metal2", xm10[0], 86.5, 41.0)
     via23(cell, 86.5, 41.0)
     # output node, up to the compensation gates
-    trunk(cell, 95.0, 3.0, 82.4)
+    trunk(cell, 95.0, 3.0, 86.4)
     via12(cell, xm11[1], 41.0)
     track(cell, "Metal2", xm11[1], 95.0, 41.0)
     via23(cell, 95.0, 41.0)
@@ -822,21 +823,22 @@ def draw_ota(layout):
     rect(cell, "Metal5", 2.0, 3.3, 4.0, 11.4)
     via(cell, "Metal1", "Metal5", 3.0, 3.7, 2, 2)
 
-    # XC1A/XC1B: two rows of five 10u fingers above the pair, gates joined between the rows, sources
-    # and drains onto an ntap rail each, in a VDD well joined to the load's
-    x0, y_a, y_b = 49.0, 71.4, 83.4
-    strips_a, _ = ota_mos(cell, "pmosHV", 50, 10, x0, y_a, ng=5)
-    strips_b, _ = ota_mos(cell, "pmosHV", 50, 10, x0, y_b, ng=5, down=True)
-    rect(cell, "Metal1", x0 + 1.0, y_a + 10.31, x0 + 51.0, y_b - 0.31)
-    via13(cell, 95.0, 82.4)
-    for y in (69.8, y_b + 10.6):
+    # XC1A/XC1B: two rows of five 14u by 10u fingers above the pair, gates joined between the rows,
+    # sources and drains onto an ntap rail each, in a VDD well joined to the load's
+    x0, y_a, finger = 49.0, 71.4, 14.0
+    y_b = y_a + finger + 2.0
+    strips_a, _ = ota_mos(cell, "pmosHV", 5 * finger, 10, x0, y_a, ng=5)
+    strips_b, _ = ota_mos(cell, "pmosHV", 5 * finger, 10, x0, y_b, ng=5, down=True)
+    rect(cell, "Metal1", x0 + 1.0, y_a + finger + 0.31, x0 + 51.0, y_b - 0.31)
+    via13(cell, 95.0, y_a + finger + 1.0)
+    for y in (69.8, y_b + finger + 0.6):
         place(cell, pcell(layout, "ntap1", w="55.5u", l="1u"), x0 - 0.5, y)
     for x in strips_a:
         m1(cell, x, 70.3, y_a + 0.2)
     for x in strips_b:
-        m1(cell, x, y_b + 9.8, y_b + 11.1)
-    rect(cell, "Metal1", 103.2, 70.3, 103.6, y_b + 11.1)
-    rect(cell, "NWell", x0 - 1.5, 69.1, 104.8, y_b + 12.3)
+        m1(cell, x, y_b + finger - 0.2, y_b + finger + 1.1)
+    rect(cell, "Metal1", 103.2, 70.3, 103.6, y_b + finger + 1.1)
+    rect(cell, "NWell", x0 - 1.5, 69.1, 104.8, y_b + finger + 2.3)
 
     # OUTLINE: prBoundary 1 um clear of the shapes at the sides and the top
     box = cell.dbbox()
