@@ -92,3 +92,50 @@ README says why it exceeds the schematic's).
 The Kuijk bench forces VBG and balances the core with MP off, so its TC is the uncorrected core's
 own; the OTA bench's offset is the systematic one (no mismatch). No block stopped working at a
 crossing.
+
+## Supply rejection on three netlists
+
+psrr at 10 kHz at the three corners and the six crossings, on the schematic, on the extracted core
+and on the extracted core without Magic's VDD-VA and VDD-VB capacitors (long/drop_caps.py writes
+that copy, which lacks 1.11 fF and 0.19 fF). `make psrr_variants` (long/psrr_variants.sh) runs the
+psrr bench of long/crossings.toml three times, the third with `-D core_extracted=` pointing at the
+copy, and prints the table. This is the run at commit 58b87b9 (1.5 minutes on 2 cores):
+
+```
+make psrr_variants
+```
+
+| corner | schematic | extracted | extracted, no VDD-VA, VDD-VB | schematic - extracted |
+|---|---|---|---|---|
+| tt | 70.1 | 65.9 | 66.0 | 4.1 |
+| slow_cold | 70.6 | 65.7 | 65.8 | 4.9 |
+| fast_hot | 66.9 | 64.3 | 64.4 | 2.5 |
+| slow_hot | 66.7 | 63.3 | 63.3 | 3.4 |
+| fast_cold | 71.9 | 67.7 | 67.7 | 4.2 |
+| fast_hot_low | 66.8 | 64.1 | 64.2 | 2.6 |
+| slow_cold_high | 71.3 | 66.1 | 66.2 | 5.2 |
+| ss_bcs | 71.5 | 67.2 | 67.3 | 4.3 |
+| ff_wcs | 65.7 | 62.9 | 62.9 | 2.8 |
+| least | 65.7 | 62.9 | 62.9 | 5.2 largest |
+
+Figures in dB. The extracted core is 2.5-5.2 dB below the schematic. The difference is what remains
+of VG's capacitance to nodes that do not follow VDD in the layout (VG_OTA to VSS 4.0 fF, VG to VSS
+1.2 fF, VG to VBG 1.1 fF, VG to IMP 0.8 fF). The whole-circuit table above, from the first crossing
+run, predates this change. Its psrr column (66.4-89.4 dB) came from a cancellation between two terms
+of about 45 dB each (doc/failures.md). After the change we ran at the six crossings, extracted core:
+
+```
+signoff sim long/crossings.toml loop startup pd --corner slow_hot,fast_cold,fast_hot_low,slow_cold_high,ss_bcs,ff_wcs --samples 0
+```
+
+The phase margin is 65.5° or more (slow_cold_high with FC high), and startup, startup with FC high
+and pd are met at all six. The wake bench, run again at the two 3.6 V cold crossings, gives
+vref_peak_v 1.220 V (slow_cold_high) and 1.204 V (fast_cold), wake_us 7.83 us and ready_error_mv
+0.39 and 0.21 mV:
+
+```
+signoff sim long/crossings.toml wake --corner slow_cold_high
+signoff sim long/crossings.toml wake --corner fast_cold
+```
+
+tc, tc_nonl, ls_tran, the block benches and the wake at the other four crossings were not run again.

@@ -113,7 +113,7 @@ design added beside the specification's; a stretch row gates nothing.
 | float_idd_vss_na, float_idd_vdd_na (project) | at most 100 nA | 8.03 | fast_hot | | extracted core |
 | pd_bias_rail_mv (project) | at most 50 mV | 0.0003 | fast_hot, 125 °C | | extracted core |
 
-Core area: 439 × 170 um (74,549 um²). DRC clean and LVS matched (signoff/core.toml).
+Core area: 439 × 173 um (75,778 um², at 58b87b9). DRC clean and LVS matched (signoff/core.toml).
 
 ## Curvature correction
 
@@ -188,17 +188,30 @@ under 8.1 nA.
 
 ## Supply rejection and stability
 
+This section is newer than the release run above, since the supply rejection was redesigned after
+it (doc/failures.md). PSRR is from `make psrr_variants` at commit 58b87b9 (extracted core, with the
+schematic and the crossings in doc/crossings.md), the phase margins from
+`signoff sim signoff/descurve.toml loop --corner tt,slow_cold,fast_hot` on the same design (extracted
+core).
+
 | corner | PSRR at 1 kHz | PSRR at 10 kHz | phase margin, FC low | phase margin, FC high |
 |---|---|---|---|---|
-| tt | 103.2 dB | 83.4 dB | 82.6° | 64.9° |
-| slow_cold | 98.1 dB | 78.6 dB | 82.9° | 64.4° |
-| fast_hot | 85.0 dB | 72.1 dB | 85.8° | 70.8° |
+| tt | 85.3 dB | 65.9 dB | 84.0° | 68.9° |
+| slow_cold | 84.7 dB | 65.7 dB | 83.6° | 65.9° |
+| fast_hot | 75.0 dB | 64.3 dB | 86.6° | 76.5° |
 
-The dominant pole is VG's 3.5 pF to VDD. With FC high, Cf and the 2 pF load sit on VBG directly,
-which is the lower margin. The extracted PSRR is higher than the schematic's (50 dB at tt): Magic
-extracts about 58 fF from VDD into each of the core's nodes VA and VB, and that coupling cancels
-most of the OTA's own supply error. The margin to 45 dB rests on that layout coupling. ngspice's
-devices are silent in transient and it has no periodic noise analysis, so no noise figure is given.
+At 10 kHz the supply reaches VREF by three routes, each an error at the OTA's input. They are the OTA's
+own tail and load, the current that VDD's ripple drives into VG's capacitance to nodes that do not
+follow VDD (the OTA must supply it, since VG follows VDD), and the pair's gate capacitance. The
+pair's bulk is its tail, so the last is gone. The dominant pole is 5.5-5.9 pF of PMOS gate from VG to
+VDD, whose capacitance all goes to VDD, and VG's wiring runs between VDD shields. The OTA runs at
+2.5 uA for its gm. The schematic gives 65.7-71.9 dB at the nine corners and the extracted core
+2.5-5.2 dB less, from the few fF of VG's wiring that still see VSS, VBG and IMP. No layout coupling
+cancels the error. At fast_hot the rejection flattens below 1 kHz at 75 dB (0.2 mV per volt of
+VDD), where the tail, load and VG terms no longer cancel as closely as with the OTA's old current
+(85 dB). With FC high, Cf and the 2 pF load sit on VBG directly, which is the lower margin.
+ngspice's devices are silent in transient and it has no periodic noise analysis, so no noise
+figure is given. The curve below is from the release run, before the change.
 
 ![Supply rejection](psrr.png)
 
@@ -208,13 +221,13 @@ devices are silent in transient and it has no periodic noise analysis, so no noi
 
 | block | size | drawn by | checks |
 |---|---|---|---|
-| descurve_core | 439 × 170 um, 74,549 um² | layout/core.py (klayout.db) | DRC clean, LVS 997 devices and 15 ports, extracted rows above |
+| descurve_core | 439 × 173 um, 75,778 um² | layout/core.py (klayout.db) | DRC clean, LVS 998 devices and 15 ports (`signoff run signoff/core.toml --only drc,lvs,pex` at 58b87b9), extracted rows above |
 | sequencer | die 105.6 × 102.1 um, core 57.6 × 56.7 um | stock OpenROAD flow (flow/) | 0 routing violations, slack above |
 | bias, start-up, control | not drawn | | schematics with estimated wire loads |
 
 The core holds, left to right, the 3×3 common-centroid emitter array (Q1 in the centre, Q2 the
 eight around it, a ring of dummies) with the curvature generator beside it, 781 rppd units of
-R1-R5 and Rinj interleaved with dummies, and the OTA with MP, Rf and the two MIM capacitors. The
+R1-R5 and Rinj interleaved with dummies, and the OTA with MP, Rf and Cf, with the compensation gates above. The
 ports leave on Metal4 at the left edge.
 
 ![descurve_core](core_layout.png)

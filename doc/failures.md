@@ -140,8 +140,8 @@ The schematic peaked at 1.203 V, the extracted core at 1.262 V, 3.6 us after PD 
 ## Supply rejection 50 dB on the schematic, 83 dB extracted (psrr, every corner)
 psrr at 10 kHz was 49.0-50.7 dB on the schematic at the nine corners of long/crossings.toml, 83.4 dB
 on the extracted core at tt and 66.5 dB there with Magic's VDD-VA (59 fF) and VDD-VB (57 fF)
-capacitors taken out. We split the error by superposition: each device's VDD terminal driven alone
-in an AC run of the psrr deck (the parts sum to the whole), and Magic's capacitors put onto the
+capacitors taken out. We split the error by superposition, driving each device's VDD terminal alone
+in an AC run of the psrr deck (the parts sum to the whole), and put Magic's capacitors onto the
 schematic one at a time. Figures are at tt and 10 kHz.
 
 | term | schematic | extracted |
@@ -155,25 +155,34 @@ schematic one at a time. Figures are at tt and 10 kHz.
   ripple, and the pair's gate capacitance coupled the tail into VA and VB, whose impedances differ
   (Q1's diode against R3 and Q2), so equal currents became an input error. It is an input error
   and a current through a capacitance, so it rises 20 dB a decade and does not depend on the loop
-  gain: halving the compensation capacitor left it unchanged.
+  gain. Halving the compensation capacitor left it unchanged.
 - Cause, extraction: VG must follow VDD, so VDD's ripple drives a current into every capacitance
   from VG (or VG_OTA) to a node that does not follow VDD, and only the OTA's gm supplies it. That
   too is an input error, opposite in sign to the pair's. The schematic's VG term came from about
-  25 fF of such capacitance, the extracted one from about 90 fF: VG to VSS (32 fF) and VG_OTA to VSS
-  (15.6 fF) and to INL (15.5 fF), mostly the two 430 um tracks from the OTA to the core's left edge.
-  Put onto the schematic alone they raised psrr by 6.6, 2.6 and 2.6 dB; VDD-VB and VDD-VA moved it
-  by -1.6 and +0.7 dB, all of Magic's capacitors on these nets together to 76.4 dB. On the extracted
-  core the VG term grew to the size of the pair's and cancelled it, and VDD-VA and VDD-VB (the
-  pair's gate wiring over its VDD well) tipped the balance by 16.9 dB.
+  25 fF of such capacitance and the extracted one from about 90 fF. The largest parts were VG to
+  VSS (32 fF), VG_OTA to VSS (15.6 fF) and VG_OTA to INL (15.5 fF), mostly on the two 430 um tracks
+  from the OTA to the core's left edge. Put onto the schematic one at a time they raised psrr by
+  6.6, 2.6 and 2.6 dB, VDD-VB and VDD-VA by -1.6 and +0.7 dB, and all of Magic's capacitors on
+  these nets together to 76.4 dB. On the extracted core the VG term grew to the size of the pair's
+  and cancelled it, and VDD-VA and VDD-VB (the pair's gate wiring over its VDD well) tipped the
+  balance by 16.9 dB.
 - Fix: the pair's bulk on its tail, in a well of its own (layout/core.py lifts the pair 3.6 um for
-  the 1.8 um of PWell and a second tail ntap rail); Magic's VDD-VA and VDD-VB went to 1-2 fF.
+  the 1.8 um of PWell and a second tail ntap rail). Magic's VDD-VA and VDD-VB went to 1-2 fF.
 - Fix: VG's other capacitance referenced to VDD. The compensation capacitor is two PMOS gates with
-  source, drain and bulk on VDD (3.9-4.2 pF) instead of the MIM, whose top plate carries 7 fF to the
+  source, drain and bulk on VDD (5.5-5.9 pF) instead of the MIM, whose top plate carries 7 fF to the
   substrate in Magic's extraction. VG and VG_OTA run last in the channel, between the VDD track and a
   VDD shield track over a Metal2 VDD plane that reaches under their stubs, so no other net's stub
-  crosses them; in the OTA part Metal2 and Metal1 VDD lie under the output's trunk and track and a
-  Metal3 VDD trunk between the VG and IMP trunks. The start-up's estimated VG wire load is to VDD,
-  for a route between VDD shields. VG to VSS is now 1.2 fF and VG_OTA to VSS 3.9 fF.
+  crosses them. In the OTA part Metal2 and Metal1 VDD lie under the output's trunk and track, and
+  a Metal3 VDD trunk runs between the VG and IMP trunks. The start-up's estimated VG wire load is
+  to VDD, for a route between VDD shields. VG to VSS is now 1.2 fF and VG_OTA to VSS 4.0 fF.
 - Fix: the OTA's tail and sinks at 1.5 times the current (six core units into VBN's four-unit
   diode in the bias cell), so the pair's gm went from 11.5 to 16.1 uS and every VG term fell by
-  2.9 dB. idd_active at tt is 21.0 uA in the psrr deck's operating point (limit 30).
+  2.9 dB. idd_active_ua is 21.0 uA at tt (wake bench, limit 30). With 1000 um2 of compensation
+  gates the loop's unity gain rose 1.4 times, the phase margin with FC high fell to 59° at
+  slow_cold and VREF overshot to 1.226 V during FC at slow_cold_high (1.220 V before). The gates
+  are 1400 um2, which gives back the old unity gain (151 kHz at tt) for 0.6-0.9 dB of supply
+  rejection.
+- Result (`make psrr_variants` at commit 58b87b9, table in doc/crossings.md): 65.7-71.9 dB on the
+  schematic, 62.9-67.7 dB extracted and the same within 0.1 dB without VDD-VA and VDD-VB, worst at
+  ff_wcs, the extracted core 2.5-5.2 dB below the schematic. Phase margin 65.9° at slow_cold with
+  FC high (extracted core, `signoff sim signoff/descurve.toml loop --corner tt,slow_cold,fast_hot`).
