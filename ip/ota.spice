@@ -19,9 +19,10 @@ XM9 load_minus mirror VDD VDD sg13_hv_pmos w=1.8u l=9u
 XM10 mirror VCP load_plus VDD sg13_hv_pmos w=4u l=2u
 XM11 OUT VCP load_minus VDD sg13_hv_pmos w=4u l=2u
 
-* dominant pole: the gates of two PMOS with source, drain and bulk on VDD, 5.5-5.9 pF over the corners,
-* since they sit at MP's own gate voltage; for the loop's old unity gain with the OTA's 1.5 times gm. A MIM's top plate has 7 fF to the substrate in extraction, and
-* VDD's ripple drives that into OUT, which the OTA's gm must then supply (doc/failures.md).
+* dominant pole: the gates of two PMOS with source, drain and bulk on VDD, 5.5-5.9 pF over the corners
+* since they sit at MP's gate voltage, sized for the loop's old unity gain at the OTA's new gm. A MIM's
+* top plate has 7 fF to the substrate in extraction, and VDD's ripple drives that into OUT, which the
+* OTA's gm must then supply (doc/failures.md).
 XC1A VDD OUT VDD VDD sg13_hv_pmos w=70u l=10u ng=5
 XC1B VDD OUT VDD VDD sg13_hv_pmos w=70u l=10u ng=5
 
