@@ -581,6 +581,11 @@ def via13(cell, x, y):
 
 
 # PART
+PAIR_FINGER = 30.0  # the input pair's finger width, ten fingers a device
+LOAD_L = 18.0       # the load mirror's length
+CAP_FINGER = 13.0   # the compensation gates' finger width, five fingers a device
+
+
 def draw_ota(layout):
     cell = layout.create_cell("descurve_ota_part")
     pins = {}
@@ -590,11 +595,21 @@ def draw_ota(layout):
         rect(cell, "Metal3", box.left, box.bottom, box.right, box.top)
         pins.setdefault(net, []).append(box)
 
+    # GEOMETRY
+    # The pair's fingers are PAIR_FINGER tall in two rows with a well tie between them (LU.a); RISE lifts
+    # what lies above the pair. The block right of the pair (loads, cascodes, pull-ups, MP and the VG and
+    # output trunks) sits RIGHT um further right, for the 18u loads.
+    finger, right = PAIR_FINGER, 10.0
+    row2 = 43.4 + finger
+    top = row2 + finger
+    rise = top - 60.0
+
     # PIN PADS
     for net, x in [("VB", 7.0), ("VA", 10.0), ("VBN", 13.0), ("VBP", 21.0), ("VREF", 40.0), ("PD_HV", 57.5),
-                   ("VCN", 60.5), ("VBG", 65.7), ("VCP", 84.0), ("PDB_HV", 92.0), ("VG_OTA", 95.0), ("VG", 98.0),
-                   ("IMP", 101.0), ("ISNS", 104.0)]:
+                   ("VCN", 60.5), ("VBG", 65.7)]:
         pad(net, x)
+    for net, x in [("VCP", 84.0), ("PDB_HV", 92.0), ("VG_OTA", 95.0), ("VG", 98.0), ("IMP", 101.0), ("ISNS", 104.0)]:
+        pad(net, x + right)
     for x in (17.0, 70.0):
         pad("VDD", x, 3.0)
     for x in (3.0, 46.0, 76.0):
@@ -605,17 +620,18 @@ def draw_ota(layout):
     # The input pair sits in a well of its own on the tail (pair_lift up), tied by two ntap rails, 1.8 um
     # of PWell (NW.b1) from the VDD well, which keeps a strip under the pair and the block on the right.
     pair_lift = 3.6
-    place(cell, pcell(layout, "ptap1", w="102u", l="1u"), 2.0, 3.2)
+    edge = 122.0
+    place(cell, pcell(layout, "ptap1", w=f"{edge - 2.0:g}u", l="1u"), 2.0, 3.2)
     place(cell, pcell(layout, "ptap1", w="54u", l="1u"), 2.0, 31.8)
-    place(cell, pcell(layout, "ntap1", w="102u", l="1u"), 2.0, 34.2)
-    place(cell, pcell(layout, "ntap1", w="23.5u", l="1u"), 80.5, 62.0)
+    place(cell, pcell(layout, "ntap1", w=f"{edge - 2.0:g}u", l="1u"), 2.0, 34.2)
+    place(cell, pcell(layout, "ntap1", w=f"{edge - 80.5:g}u", l="1u"), 80.5, 62.0)
     rect(cell, "NWell", 1.0, 33.5, 79.8, 37.45)
-    rect(cell, "NWell", 79.8, 33.5, 104.8, 69.1)
-    for y in (39.9, 62.0 + pair_lift):
+    rect(cell, "NWell", 79.8, 33.5, edge + 0.8, 69.1)
+    for y in (39.9, 39.0 + finger + 1.7 + pair_lift, 62.0 + pair_lift + rise):
         place(cell, pcell(layout, "ntap1", w="75u", l="1u"), 2.0, y)
-    rect(cell, "NWell", 1.0, 39.25, 78.0, 63.7 + pair_lift)
+    rect(cell, "NWell", 1.0, 39.25, 78.0, 63.7 + pair_lift + rise)
     # one ThickGateOx over the whole part: the PCells' own sit closer than TGO.e allows
-    rect(cell, "ThickGateOx", 1.0, 2.8, 105.0, 96.0)
+    rect(cell, "ThickGateOx", 1.0, 2.8, edge + 1.0, 76.0 + rise + 2 * CAP_FINGER)
     for x in (17.0, 70.0):
         trunk(cell, x, 3.0, 34.7)
         via(cell, "Metal1", "Metal3", x, 34.7, 2, 2)
@@ -667,12 +683,13 @@ def draw_ota(layout):
     rect(cell, "Metal1", xm6[0] + 0.39, gate6 - 0.09, xm7[1] - 0.39, gate6 + 0.09)
     via13(cell, 60.5, gate6)
     trunk(cell, 60.5, 3.0, gate6)
-    for x, y, t in [(xm6[0], 9.5, fold_plus), (xm7[0], 10.5, fold_minus), (xm6[1], 16.5, 86.5), (xm7[1], 17.5, 95.0)]:
+    for x, y, t in [(xm6[0], 9.5, fold_plus), (xm7[0], 10.5, fold_minus), (xm6[1], 16.5, 86.5 + right),
+                    (xm7[1], 17.5, 95.0 + right)]:
         via12(cell, x, y)
         track(cell, "Metal2", x, t, y)
         via23(cell, t, y)
-    trunk(cell, fold_plus, 6.3, 55.0 + pair_lift)
-    trunk(cell, fold_minus, 6.75, 51.5 + pair_lift)
+    trunk(cell, fold_plus, 6.3, row2 + 5.0 + pair_lift)
+    trunk(cell, fold_minus, 6.75, row2 + 1.5 + pair_lift)
 
     # TAIL XM1
     xm1, gate1 = ota_mos(cell, "pmosHV", 4, 10, 16.0, 35.8, ng=4)
@@ -682,20 +699,20 @@ def draw_ota(layout):
         via12(cell, s, 36.3)
     track(cell, "Metal2", xm1[1], xm1[3], 36.3)
     via23(cell, 30.0, 36.3)
-    trunk(cell, 30.0, 36.3, 58.5 + pair_lift)
+    trunk(cell, 30.0, 36.3, row2 + 8.5 + pair_lift)
     via13(cell, 30.0, 40.4)
     via13(cell, 21.0, gate1)
     trunk(cell, 21.0, 3.0, gate1)
 
-    # INPUT PAIR XM2 (A) / XM3 (B): two rows of ten 10u fingers, common centroid, dummies at the ends
+    # INPUT PAIR XM2 (A) / XM3 (B): two rows of ten fingers, common centroid, dummies at the ends
     rows = [(39.0, True, "DABBAABBAABD", 37.9, 38.45, (40.5, 44.0, 47.5)),
-            (50.0, False, "DBAABBAABBAD", 61.15, 60.6, (58.5, 55.0, 51.5))]
+            (row2, False, "DBAABBAABBAD", top + 1.15, top + 0.6, (row2 + 8.5, row2 + 5.0, row2 + 1.5))]
     for y, down, pattern, y_va, y_vb, row_tracks in rows:
         y, y_va, y_vb = y + pair_lift, y_va + pair_lift, y_vb + pair_lift
         y_tail, y_fp, y_fm = (v + pair_lift for v in row_tracks)
         for i, unit in enumerate(pattern):
             x = 2.0 + 6.3 * i
-            s, _ = ota_mos(cell, "pmosHV", 10, 5, x, y, down=down, reach=0.95)
+            s, _ = ota_mos(cell, "pmosHV", finger, 5, x, y, down=down, reach=0.95)
             if unit == "D":
                 continue
             via12(cell, s[0], y_tail)
@@ -707,79 +724,85 @@ def draw_ota(layout):
         for yt, t in [(y_va, 10.0), (y_vb, 7.0)]:
             track(cell, "Metal2", 7.0, 70.0, yt)
             via23(cell, t, yt)
-    trunk(cell, 7.0, 3.0, 60.6 + pair_lift)
-    trunk(cell, 10.0, 3.0, 61.15 + pair_lift)
+    trunk(cell, 7.0, 3.0, top + 0.6 + pair_lift)
+    trunk(cell, 10.0, 3.0, top + 1.15 + pair_lift)
     # pSD over whole rows: the PCells' own sit closer than pSD.b allows
-    rect(cell, "pSD", 1.82, 38.6 + pair_lift, 77.16, 60.4 + pair_lift)
+    rect(cell, "pSD", 1.82, 38.6 + pair_lift, 77.16, 39.4 + finger + pair_lift)
+    rect(cell, "pSD", 1.82, row2 - 0.4 + pair_lift, 77.16, top + 0.4 + pair_lift)
     # dummies: gates, strips and rails on the tail, between the pair's two ntap rails
     for xl, xr, rail in [(2.07, 7.53, (1.2, 2.23)), (71.45, 76.83, (76.75, 77.6))]:
-        rect(cell, "Metal1", rail[0], 39.9, rail[1], 62.5 + pair_lift)
-        rect(cell, "Metal1", min(rail[0], xl), 49.3 + pair_lift, max(rail[1], xr + 0.08), 49.7 + pair_lift)
-        m1(cell, xl, 49.0 + pair_lift, 50.0 + pair_lift)
-        m1(cell, xr, 49.0 + pair_lift, 50.0 + pair_lift)
+        middle = 39.0 + finger + pair_lift
+        rect(cell, "Metal1", rail[0], 39.9, rail[1], top + 2.5 + pair_lift)
+        m1(cell, xl, middle, row2 + pair_lift)
+        m1(cell, xr, middle, row2 + pair_lift)
         rect(cell, "Metal1", min(rail[0], xl + 0.4), 37.6 + pair_lift, max(rail[1], xr - 0.4), 38.6 + pair_lift)
-        rect(cell, "Metal1", min(rail[0], xl + 0.4), 60.35 + pair_lift, max(rail[1], xr - 0.4), 61.4 + pair_lift)
+        rect(cell, "Metal1", min(rail[0], xl + 0.4), top + 0.35 + pair_lift, max(rail[1], xr - 0.4), top + 1.4 + pair_lift)
 
     # LOAD MIRROR XM8/XM9, CASCODES XM10/XM11, PULL-UPS XM12/XM13
-    xm13, gate13 = ota_mos(cell, "pmosHV", 1, 0.5, 79.0, 35.8, reach=0.3)
-    xm8, gate8 = ota_mos(cell, "pmosHV", 1.8, 9, 80.8, 35.8)
-    xm9, _ = ota_mos(cell, "pmosHV", 1.8, 9, 91.2, 35.8)
-    xm12, _ = ota_mos(cell, "pmosHV", 1, 0.5, 102.0, 35.8, reach=0.3)
-    xm10, gate10 = ota_mos(cell, "pmosHV", 4, 2, 87.8, 39.0)
-    xm11, _ = ota_mos(cell, "pmosHV", 4, 2, 91.2, 39.0)
-    rect(cell, "pSD", 78.82, 35.4, 103.36, 38.0)
-    rect(cell, "pSD", 87.62, 38.6, 94.06, 43.4)
+    # the loads' drains meet under the cascodes; each load reaches out by its length
+    r = right
+    xm8, gate8 = ota_mos(cell, "pmosHV", 1.8, LOAD_L, 90.48 + r - LOAD_L - 0.68, 35.8)
+    xm9, _ = ota_mos(cell, "pmosHV", 1.8, LOAD_L, 91.2 + r, 35.8)
+    xm13, gate13 = ota_mos(cell, "pmosHV", 1, 0.5, xm8[0] - 1.95, 35.8, reach=0.3)
+    xm12, _ = ota_mos(cell, "pmosHV", 1, 0.5, xm9[1] + 1.27, 35.8, reach=0.3)
+    xm10, gate10 = ota_mos(cell, "pmosHV", 4, 2, 87.8 + r, 39.0)
+    xm11, _ = ota_mos(cell, "pmosHV", 4, 2, 91.2 + r, 39.0)
+    rect(cell, "pSD", xm13[0] - 0.33, 35.4, xm12[1] + 0.33, 38.0)
+    rect(cell, "pSD", 87.62 + r, 38.6, 94.06 + r, 43.4)
     for s in (xm13[0], xm8[0], xm9[1], xm12[0]):
         m1(cell, s, 35.0, 36.0)
     m1(cell, xm8[1], 37.0, 39.5)
     m1(cell, xm9[0], 37.0, 39.5)
     rect(cell, "Metal1", xm10[0] + 0.39, gate10 - 0.09, xm11[1] - 0.39, gate10 + 0.09)
     # mirror node
-    trunk(cell, 86.5, 16.5, 41.0)
+    mirror, out = 86.5 + r, 95.0 + r
+    trunk(cell, mirror, 16.5, 41.0)
     via12(cell, xm13[1], 36.3)
-    track(cell, "Metal2", xm13[1], 86.5, 36.3)
-    via23(cell, 86.5, 36.3)
-    via13(cell, 86.5, gate8)
-    via12(cell, 92.5, gate8)
-    track(cell, "Metal2", 86.5, 92.5, gate8)
+    track(cell, "Metal2", xm13[1], mirror, 36.3)
+    via23(cell, mirror, 36.3)
+    via13(cell, mirror, gate8)
+    via12(cell, 92.5 + r, gate8)
+    track(cell, "Metal2", mirror, 92.5 + r, gate8)
     via12(cell, xm10[0], 41.0)
-    track(cell, "Metal2", xm10[0], 86.5, 41.0)
-    via23(cell, 86.5, 41.0)
+    track(cell, "Metal2", xm10[0], mirror, 41.0)
+    via23(cell, mirror, 41.0)
     # output node, up to the compensation gates
-    trunk(cell, 95.0, 3.0, 82.4)
+    cap_a = 71.4 + rise
+    cap_b = cap_a + CAP_FINGER + 2.0
+    trunk(cell, out, 3.0, cap_a + CAP_FINGER + 1.0)
     via12(cell, xm11[1], 41.0)
-    track(cell, "Metal2", xm11[1], 95.0, 41.0)
-    via23(cell, 95.0, 41.0)
+    track(cell, "Metal2", xm11[1], out, 41.0)
+    via23(cell, out, 41.0)
     via12(cell, xm12[1], 36.3)
-    track(cell, "Metal2", 95.0, xm12[1], 36.3)
-    via23(cell, 95.0, 36.3)
+    track(cell, "Metal2", out, xm12[1], 36.3)
+    via23(cell, out, 36.3)
     # VDD SHIELDS OF THE OUTPUT AND VG
     # Metal2 under the VG_OTA and VG trunks from the pads to the VDD well, round the output's Metal2 at
     # 17.5 and onto the VDD trunk's via at 34.7; Metal1 under that output track; a Metal3 trunk
     # between VG and IMP
-    rect(cell, "Metal2", 93.8, 0.0, 99.8, 17.0)
-    rect(cell, "Metal2", 95.6, 17.0, 99.8, 18.0)
-    rect(cell, "Metal2", 93.8, 18.0, 99.8, 35.0)
-    rect(cell, "Metal1", 62.6, 16.9, 94.3, 18.3)
-    rect(cell, "Metal1", 93.9, 16.4, 94.3, 18.3)
-    via12(cell, 94.1, 16.6)
-    trunk(cell, 99.5, 4.5, 54.0)
+    rect(cell, "Metal2", 93.8 + r, 0.0, 99.8 + r, 17.0)
+    rect(cell, "Metal2", 95.6 + r, 17.0, 99.8 + r, 18.0)
+    rect(cell, "Metal2", 93.8 + r, 18.0, 99.8 + r, 35.0)
+    rect(cell, "Metal1", 62.6, 16.9, 94.3 + r, 18.3)
+    rect(cell, "Metal1", 93.9 + r, 16.4, 94.3 + r, 18.3)
+    via12(cell, 94.1 + r, 16.6)
+    trunk(cell, 99.5 + r, 4.5, 54.0)
     for y in (10.0, 30.0):
-        via23(cell, 99.5, y)
+        via23(cell, 99.5 + r, y)
     # PDB_HV and VCP gates
     for x in (xm13[0] + 0.44, xm12[0] + 0.44):
         via12(cell, x, gate13)
     track(cell, "Metal2", xm13[0] + 0.44, xm12[0] + 0.44, gate13)
-    via23(cell, 92.0, gate13)
-    trunk(cell, 92.0, 3.0, gate13)
-    via12(cell, 88.5, gate10)
-    track(cell, "Metal2", 84.0, 88.5, gate10)
-    via23(cell, 84.0, gate10)
-    trunk(cell, 84.0, 3.0, gate10)
+    via23(cell, 92.0 + r, gate13)
+    trunk(cell, 92.0 + r, 3.0, gate13)
+    via12(cell, 88.5 + r, gate10)
+    track(cell, "Metal2", 84.0 + r, 88.5 + r, gate10)
+    via23(cell, 84.0 + r, gate10)
+    trunk(cell, 84.0 + r, 3.0, gate10)
 
     # PULL-UPS XM16/XM17 on the load nodes, above the cascodes
-    xm16, gate16 = ota_mos(cell, "pmosHV", 1, 0.5, 88.5, 45.0)
-    xm17, _ = ota_mos(cell, "pmosHV", 1, 0.5, 91.9, 45.0)
+    xm16, gate16 = ota_mos(cell, "pmosHV", 1, 0.5, 88.5 + r, 45.0)
+    xm17, _ = ota_mos(cell, "pmosHV", 1, 0.5, 91.9 + r, 45.0)
     for load, drain in ((xm10[1], xm16[1]), (xm11[0], xm17[0])):
         via12(cell, load, 42.4)
         rect(cell, "Metal2", load - 0.15, 42.25, load + 0.15, 45.65)
@@ -788,39 +811,40 @@ def draw_ota(layout):
     for source in (xm16[0], xm17[1]):
         m1(cell, source, 45.0, 47.6)
         via12(cell, source, 47.5)
-    track(cell, "Metal2", xm16[0], 96.5, 47.5)
-    via23(cell, 96.5, 47.5)
-    trunk(cell, 96.5, 34.7, 70.3)
-    via13(cell, 96.5, 34.7)
+    vdd = 96.5 + r
+    track(cell, "Metal2", xm16[0], vdd, 47.5)
+    via23(cell, vdd, 47.5)
+    trunk(cell, vdd, 34.7, cap_a - 1.1)
+    via13(cell, vdd, 34.7)
     # the VDD ntap rails at the top and under the compensation gates, cut off from the bottom one by
     # the pair's well
-    via13(cell, 96.5, 62.5)
-    via13(cell, 96.5, 70.3)
+    via13(cell, vdd, 62.5)
+    via13(cell, vdd, cap_a - 1.1)
     rect(cell, "Metal1", xm16[0] + 0.31, gate16 - 0.09, xm17[1] - 0.46, gate16 + 0.09)
-    trunk(cell, 92.0, gate13, gate16)
-    via13(cell, 92.0, gate16)
+    trunk(cell, 92.0 + r, gate13, gate16)
+    via13(cell, 92.0 + r, gate16)
 
     # PASS DEVICE XMP1-XMP4, XMPT, XMSN: MPT in the middle of the four MP units
-    mp = [ota_mos(cell, "pmosHV", 4, 2, 81.0 + 3.4 * i, 56.0, down=True)[0] for i in range(5)]
-    xmsn, gate_sn = ota_mos(cell, "pmosHV", 0.5, 2, 98.0, 56.0, down=True)
-    rect(cell, "pSD", 80.82, 55.6, 100.86, 60.4)
-    rect(cell, "Metal1", 81.54, gate_sn - 0.09, xmsn[1] - 0.39, gate_sn + 0.09)
+    mp = [ota_mos(cell, "pmosHV", 4, 2, 81.0 + r + 3.4 * i, 56.0, down=True)[0] for i in range(5)]
+    xmsn, gate_sn = ota_mos(cell, "pmosHV", 0.5, 2, 98.0 + r, 56.0, down=True)
+    rect(cell, "pSD", 80.82 + r, 55.6, 100.86 + r, 60.4)
+    rect(cell, "Metal1", 81.54 + r, gate_sn - 0.09, xmsn[1] - 0.39, gate_sn + 0.09)
     for s in [m[0] for m in mp]:
         m1(cell, s, 59.5, 62.5)
     m1(cell, xmsn[0], 56.2, 62.5)
     for i, m in enumerate(mp):
         via12(cell, m[1], 58.5 if i == 2 else 57.0)
     track(cell, "Metal2", 65.7, mp[4][1], 57.0)
-    track(cell, "Metal2", mp[2][1], 101.0, 58.5)
+    track(cell, "Metal2", mp[2][1], 101.0 + r, 58.5)
     via23(cell, 65.7, 57.0)
-    via23(cell, 101.0, 58.5)
-    trunk(cell, 101.0, 3.0, 58.5)
+    via23(cell, 101.0 + r, 58.5)
+    trunk(cell, 101.0 + r, 3.0, 58.5)
     via12(cell, xmsn[1], 56.25)
-    track(cell, "Metal2", xmsn[1], 104.0, 56.25, 0.2)
-    via23(cell, 104.0, 56.25)
-    trunk(cell, 104.0, 3.0, 56.25)
-    via13(cell, 98.0, gate_sn)
-    trunk(cell, 98.0, 3.0, gate_sn)
+    track(cell, "Metal2", xmsn[1], 104.0 + r, 56.25, 0.2)
+    via23(cell, 104.0 + r, 56.25)
+    trunk(cell, 104.0 + r, 3.0, 56.25)
+    via13(cell, 98.0 + r, gate_sn)
+    trunk(cell, 98.0 + r, 3.0, gate_sn)
 
     # RF: rhigh folded in ten segments, both ends at the left (VBG above, VREF below)
     place(cell, pcell(layout, "rhigh", w="0.5u", l="36.4u", b="9"), 66.0, 13.0, rotation=270)
@@ -841,19 +865,19 @@ def draw_ota(layout):
 
     # XC1A/XC1B: two rows of five 10u fingers above the pair, gates joined between the rows, sources
     # and drains onto an ntap rail each, in a VDD well joined to the load's
-    x0, y_a, y_b = 49.0, 71.4, 83.4
-    strips_a, _ = ota_mos(cell, "pmosHV", 50, 10, x0, y_a, ng=5)
-    strips_b, _ = ota_mos(cell, "pmosHV", 50, 10, x0, y_b, ng=5, down=True)
-    rect(cell, "Metal1", x0 + 1.0, y_a + 10.31, x0 + 51.0, y_b - 0.31)
-    via13(cell, 95.0, 82.4)
-    for y in (69.8, y_b + 10.6):
+    x0, y_a, y_b, w = 49.0 + r, cap_a, cap_b, CAP_FINGER
+    strips_a, _ = ota_mos(cell, "pmosHV", 5 * w, 10, x0, y_a, ng=5)
+    strips_b, _ = ota_mos(cell, "pmosHV", 5 * w, 10, x0, y_b, ng=5, down=True)
+    rect(cell, "Metal1", x0 + 1.0, y_a + w + 0.31, x0 + 51.0, y_b - 0.31)
+    via13(cell, out, y_a + w + 1.0)
+    for y in (y_a - 1.6, y_b + w + 0.6):
         place(cell, pcell(layout, "ntap1", w="55.5u", l="1u"), x0 - 0.5, y)
     for x in strips_a:
-        m1(cell, x, 70.3, y_a + 0.2)
+        m1(cell, x, y_a - 1.1, y_a + 0.2)
     for x in strips_b:
-        m1(cell, x, y_b + 9.8, y_b + 11.1)
-    rect(cell, "Metal1", 103.2, 70.3, 103.6, y_b + 11.1)
-    rect(cell, "NWell", x0 - 1.5, 69.1, 104.8, y_b + 12.3)
+        m1(cell, x, y_b + w - 0.2, y_b + w + 1.1)
+    rect(cell, "Metal1", x0 + 54.2, y_a - 1.1, x0 + 54.6, y_b + w + 1.1)
+    rect(cell, "NWell", x0 - 1.5, y_a - 2.3, x0 + 55.8, y_b + w + 2.3)
 
     # OUTLINE: prBoundary 1 um clear of the shapes at the sides and the top
     box = cell.dbbox()
