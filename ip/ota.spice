@@ -2,29 +2,27 @@
 
 * tail: four VBP units, 1.65 uA at tt
 XM1 tail VBP VDD VDD sg13_hv_pmos w=4u l=10u ng=4
-* input pair: W*L = 1500 um2, 0.12 mV a device (Avt 4.5 mV*um), 0.16 mV for the pair; W/L 60 keeps it in
-* weak inversion at 0.8 uA, so the sinks' and loads' gm stay small beside its own
+* input pair: W*L = 500 um2, 0.2 mV a device (Avt 4.5 mV*um), 0.29 mV for the pair; moderate inversion
 * bulk on the tail, in a well of its own: with the bulk on VDD the body effect moved the tail by a
 * quarter of VDD's ripple, and the pair's gate capacitance put it into VA and VB (psrr 50 dB)
-XM2 fold_plus INP tail tail sg13_hv_pmos w=300u l=5u ng=10
-XM3 fold_minus INN tail tail sg13_hv_pmos w=300u l=5u ng=10
-* folding sinks: three VBN units, 1.23 uA; long and strongly inverted, 0.16 mV at the input
+XM2 fold_plus INP tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM3 fold_minus INN tail tail sg13_hv_pmos w=100u l=5u ng=10
+* folding sinks: three VBN units, 1.23 uA; long and strongly inverted, 0.17 mV at the input
 XM4 fold_plus VBN VSS VSS sg13_hv_nmos w=7.2u l=48u ng=3
 XM5 fold_minus VBN VSS VSS sg13_hv_nmos w=7.2u l=48u ng=3
 * NMOS cascodes, 0.41 uA a leg
 XM6 mirror VCN fold_plus VSS sg13_hv_nmos w=10u l=2u
 XM7 OUT VCN fold_minus VSS sg13_hv_nmos w=10u l=2u
-* cascoded load mirror: 12u long for 0.13 mV at the input; 18u gave 0.09 mV but, at wake-up, while the
-* tail lags the sinks, had to carry the whole sink current and wound the OTA up (doc/failures.md)
-XM8 load_plus mirror VDD VDD sg13_hv_pmos w=1.8u l=12u
-XM9 load_minus mirror VDD VDD sg13_hv_pmos w=1.8u l=12u
+* cascoded load mirror: 0.19 mV at the input; short loads keep the mirror pole near 2 MHz
+XM8 load_plus mirror VDD VDD sg13_hv_pmos w=1.8u l=9u
+XM9 load_minus mirror VDD VDD sg13_hv_pmos w=1.8u l=9u
 XM10 mirror VCP load_plus VDD sg13_hv_pmos w=4u l=2u
 XM11 OUT VCP load_minus VDD sg13_hv_pmos w=4u l=2u
 
 * dominant pole: the gates of two PMOS with source, drain and bulk on VDD, 5.5-5.9 pF over the corners
-* since they sit at MP's gate voltage, sized for the loop's unity gain at the OTA's gm. A MIM's top plate
-* has 7 fF to the substrate in extraction, and VDD's ripple drives that into OUT, which the OTA's gm must
-* then supply (doc/failures.md).
+* since they sit at MP's gate voltage, sized for the loop's old unity gain at the OTA's new gm. A MIM's
+* top plate has 7 fF to the substrate in extraction, and VDD's ripple drives that into OUT, which the
+* OTA's gm must then supply (doc/failures.md).
 XC1A VDD OUT VDD VDD sg13_hv_pmos w=70u l=10u ng=5
 XC1B VDD OUT VDD VDD sg13_hv_pmos w=70u l=10u ng=5
 

@@ -39,10 +39,9 @@ XMR5   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 XMR6   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 XMR7   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 XMR8   PRESET PRESET VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-* transmission gate from the replica to VG, wide so the OTA's output current, which the larger input
-* pair's wake-up transient drives, moves VG little during KICK (VREF peaked 1.274 V at fast_hot with 2u)
-XMTN   VG KICK_HV PRESET VSS sg13_hv_nmos w=8u l=0.5u ng=1
-XMTP   VG KICKB   PRESET VDD sg13_hv_pmos w=8u l=0.5u ng=1
+* transmission gate from the replica to VG
+XMTN   VG KICK_HV PRESET VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMTP   VG KICKB   PRESET VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
 * PRESET CURRENT
 * A delta-VBE cell sinks the replica's current, 18 uA at tt and 0.93-0.96 of twice MP's current

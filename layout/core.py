@@ -581,8 +581,8 @@ def via13(cell, x, y):
 
 
 # PART
-PAIR_FINGER = 30.0  # the input pair's finger width, ten fingers a device
-LOAD_L = 12.0       # the load mirror's length
+PAIR_FINGER = 10.0  # the input pair's finger width, ten fingers a device
+LOAD_L = 9.0       # the load mirror's length
 CAP_FINGER = 14.0   # the compensation gates' finger width, five fingers a device
 
 
@@ -598,8 +598,8 @@ def draw_ota(layout):
     # GEOMETRY
     # The pair's fingers are PAIR_FINGER tall in two rows with a well tie between them (LU.a); RISE lifts
     # what lies above the pair. The block right of the pair (loads, cascodes, pull-ups, MP and the VG and
-    # output trunks) sits RIGHT um further right, for the 18u loads.
-    finger, right = PAIR_FINGER, 10.0
+    # output trunks) moves right as the loads grow longer than 9u.
+    finger, right = PAIR_FINGER, 10.0 * (LOAD_L - 9.0) / 9.0
     row2 = 43.4 + finger
     top = row2 + finger
     rise = top - 60.0
@@ -620,7 +620,7 @@ def draw_ota(layout):
     # The input pair sits in a well of its own on the tail (pair_lift up), tied by two ntap rails, 1.8 um
     # of PWell (NW.b1) from the VDD well, which keeps a strip under the pair and the block on the right.
     pair_lift = 3.6
-    edge = 122.0
+    edge = 104.0 + 2.0 * (LOAD_L - 9.0)
     place(cell, pcell(layout, "ptap1", w=f"{edge - 2.0:g}u", l="1u"), 2.0, 3.2)
     place(cell, pcell(layout, "ptap1", w="54u", l="1u"), 2.0, 31.8)
     place(cell, pcell(layout, "ntap1", w=f"{edge - 2.0:g}u", l="1u"), 2.0, 34.2)

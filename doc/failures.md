@@ -195,3 +195,13 @@ schematic one at a time. Figures are at tt and 10 kHz.
   schematic, 62.9-67.7 dB extracted and the same within 0.1 dB without VDD-VA and VDD-VB, worst at
   ff_wcs, the extracted core 2.5-5.2 dB below the schematic. Phase margin 65.9° at slow_cold with
   FC high (extracted core, `signoff sim signoff/descurve.toml loop --corner tt,slow_cold,fast_hot`).
+
+## OTA wound up at wake-up with a larger input pair (wake, tt and the slow crossings)
+With a 1500 um² pair and 1.8u/18u loads the offset fell to 0.257 mV, but ready_error_mv read 3.09 at tt
+on the extracted core, and VBG dipped 180 mV after KICK.
+- Cause: the pair's gate and well capacitance sit on the tail, which then lags the folding sinks at
+  wake-up. The cascode legs carry the whole sink current meanwhile, the long loads cannot, and the
+  mirror node fell to 0.97 V. The OTA left KICK wound up. Shorter loads, a wider preset gate and a
+  longer KICK each moved the miss to another corner (doc/attempts/ota_offset_sigma_mv.md).
+- Fix: none yet. The 100u/5u pair and 1.8u/9u loads stay (0.392 mV), and ota_offset_sigma_mv stands
+  in signoff/pending.
