@@ -115,6 +115,7 @@ def main():
         run_deck(folder, "model_point", compose(os.path.join(root, "bench/model_point.spice"), header,
                                                 env["SIGNOFF_NETLIST"], analog, temp, {"vdd_point": vdd}))
         try:
+            fit.check_settled(open(os.path.join(folder, "model_point.log")).read(), folder)
             circuit[(temp, vdd)] = fit.read_single(os.path.join(folder, "model_point.txt"), "vref")
         except fit.FitError as error:
             fail(str(error))

@@ -7,4 +7,4 @@ mkdir -p $out
 
 corners=slow_hot,fast_cold,fast_hot_low,slow_cold_high,ss_bcs,ff_wcs
 signoff sim long/crossings.toml bias_dc ota_ac kuijk_dc nl_dc ls_tran startup tc wake psrr loop pd \
-  --corner $corners --samples 0 --out $out/run | tee $out/run.log
+  --corner $corners --samples 0 -j ${JOBS:-4} --out $out/run | tee $out/run.log

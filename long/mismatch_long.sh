@@ -8,7 +8,7 @@ mkdir -p $out
 status=0
 corners=tt,slow_cold,fast_hot
 
-signoff sim signoff/descurve.toml mismatch tc --corner $corners --samples 200 --out $out/run | tee $out/run.log || status=1
+signoff sim signoff/descurve.toml mismatch tc --corner $corners --samples 200 -j ${JOBS:-4} --out $out/run | tee $out/run.log || status=1
 
 : > $out/stats.log
 for corner in ${corners//,/ }; do

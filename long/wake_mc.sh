@@ -7,7 +7,7 @@ out=build/wake_mc
 mkdir -p $out
 status=0
 
-signoff sim long/wake_mc.toml wake --corner slow_cold,slow_cold_high --samples 8 --out $out/run | tee $out/run.log || status=1
+signoff sim long/wake_mc.toml wake --corner slow_cold,slow_cold_high --samples 8 -j ${JOBS:-2} --out $out/run | tee $out/run.log || status=1
 
 : > $out/stats.log
 for corner in slow_cold slow_cold_high; do

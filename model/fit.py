@@ -51,6 +51,13 @@ def read_single(path, name):
     return values[0]
 
 
+def check_settled(log, where):
+    """An operating point that ngspice reached only by its transient fallback is no measurement:
+    the fallback stops at a fixed time, before the 1.09 Mohm output filter has settled."""
+    if re.search(r"transient op started", log, re.IGNORECASE):
+        raise FitError(f"{where}: the operating point came from ngspice's transient fallback")
+
+
 # LEAST SQUARES
 def solve(rows, targets):
     """Least squares through the normal equations, Gauss-Jordan with pivoting."""

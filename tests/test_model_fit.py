@@ -439,5 +439,18 @@ class ModelInIcarus(unittest.TestCase):
             self.assertEqual(fit.read_model_points(output), {}, repr(broken))
 
 
+class SettledPoint(unittest.TestCase):
+    CLEAN = "Using SPARSE 1.3 as Direct Linear Solver\nNo. of Data Rows : 1\n"
+    FALLBACK = ("Warning: source stepping failed\nNote: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+
+    def test_clean_point_passes(self):
+        fit.check_settled(self.CLEAN, "point")
+
+    def test_fallback_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.check_settled(self.FALLBACK, "point")
+
+
 if __name__ == "__main__":
     unittest.main()
