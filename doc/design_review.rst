@@ -7,7 +7,8 @@ first cut was then read as a design review and run at six crossing corners and o
 samples (D1-D8). The start-up's new preset current (a delta-VBE cell in place of a resistor, after
 the 3.6 V cold crossings missed vref_peak_v) was reviewed again by reading and by short schematic
 transients at nine corners, with and without the core alive at KICK and over 20 mismatch seeds
-(E1-E2); every other case worked there held. Each finding below was worked through a concrete case; the fix is in the design or
+(E1-E2); every other case worked there held. The finished design was read once more, with a
+clean clone's CI, 100 mismatch samples a corner and the supply rejection split by term (F1-F6). Each finding below was worked through a concrete case; the fix is in the design or
 its benches, the fifth column names the bench or run that covers it, and the README's results table
 gives the figures. No limit of the specification was eased.
 
@@ -185,3 +186,52 @@ gives the figures. No limit of the specification was eased.
      - The wake bench run again at those crossings on the extracted core: 1.211, 1.213 and 1.212 V.
      - make crossings (doc/crossings.md)
      - met, extracted core
+   * - F1
+     - A clean clone's CI failed: IHP's PCell library writes each module to $TMPDIR/<module>_pre.py
+       and deletes it, and the two configurations' fault builds drew the core at the same moment
+       (FileNotFoundError for ntap1_code_pre.py).
+     - high
+     - Every KLayout run through layout/klayout.sh, with a TMPDIR of its own; `make test` gives
+       each configuration its own TMPDIR as well.
+     - .ci/run (both configurations side by side, each with its fault build)
+     - met
+   * - F2
+     - psrr at 10 kHz 49.0-50.7 dB on the schematic at the nine corners, 83.4 dB extracted at tt,
+       66.5 dB extracted without VDD-VA and VDD-VB: the extracted figure was a cancellation.
+     - high
+     - The pair's bulk on its tail in its own well; VG's capacitance referenced to VDD
+       (compensation by PMOS gates, VG and VG_OTA between VDD shields); the OTA at 1.5 times the
+       current (doc/failures.md).
+     - psrr (psrr_db); make psrr_variants (doc/crossings.md)
+     - met: 65.5 dB schematic, 62.5 dB extracted, 62.6 dB without VDD-VA and VDD-VB, worst at
+       ff_wcs; the two within 2.6-5.3 dB (commit 68e4535)
+   * - F3
+     - TC on the extracted core over 100 samples a corner above 60 ppm/°C in 2 (tt), 6
+       (slow_cold) and 5 (fast_hot), worst 98.7; VREF sigma 9.75 mV.
+     - high
+     - Breakdown by device group (doc/mismatch.md); emitter tiles of 32 (Q1 32 devices, Q2 256);
+       R1/R2 52, R4/R5 346 units; room for the trim's ladder beside R3.
+     - tc_mc_ppm (30 samples a corner); make mismatch_long; make mismatch_groups
+     - F3_STATUS
+   * - F4
+     - The model was compared at points of its own fitting grid at 3.3 V only, with r_inj fitted
+       at 1.37 kohm against one 2.36 kohm unit.
+     - medium
+     - r_inj from Rinj's chain at the corner, core terms from the sweep without I_NL, the
+       comparison at seven temperatures off the grid and at 3.0 and 3.6 V at -40 and 125 °C; 1 Tohm
+       shunts on the static decks, and a point that needs ngspice's transient fallback fails.
+     - model (model_err_mv)
+     - F4_STATUS
+   * - F5
+     - Comments gave rejected sizes: a 2.03 kohm unit and 59/7 ratios in ip/kuijk.spice, FC of
+       3.5-7.5 us in bench/rewake.spice, fc_hv as FC or PD in ip/ctrl.spice.
+     - low
+     - Comments true to the netlists beside them.
+     - read against the netlists
+     - met
+   * - F6
+     - READY within 2 mV was shown at nominal only; the preset current spreads 4 % over mismatch.
+     - medium
+     - A recorded wake run over 8 mismatch samples at slow_cold and 8 at slow_cold_high.
+     - make wake_mc (doc/mismatch.md)
+     - F6_STATUS

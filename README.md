@@ -216,10 +216,11 @@ wake restarts from IDLE and READY rises 78 edges after the code, one fewer than 
 
 | record | command | file | result |
 |---|---|---|---|
-| each block's shortest bench at six crossing corners | `make crossings` | doc/crossings.md | every row met; vref_peak_v at 3.6 V and -40 °C (1.220 V worst) from the wake bench run again after the preset change |
-| VREF over 200 mismatch samples, TC over 30 at tt and slow_cold | `make mismatch_long` | doc/mismatch.md | sigma 9.75 mV; untrimmed TC above 60 ppm/°C in 2 of 30 samples at tt and 4 of 30 at slow_cold |
-| VREF and TC sigma by device group (mm_ok=0 outside it), 30 samples at tt and slow_cold, schematic | `make mismatch_groups` | doc/mismatch.md | emitter array 52 % and OTA 37 % of the VREF variance; array 60 % and resistors 4 % of the slope's |
-| psrr at 10 kHz at the nine corners on the schematic, the extracted core and the extracted core without VDD-VA and VDD-VB | `make psrr_variants` | doc/crossings.md | 65.7, 62.9 and 62.9 dB worst (ff_wcs), extracted within 2.5-5.2 dB of the schematic |
+| each block's shortest bench at six crossing corners | `make crossings` | doc/crossings.md | CROSSINGS_RESULT |
+| VREF and TC over 200 mismatch samples at tt, slow_cold and fast_hot, extracted core | `make mismatch_long` | doc/mismatch.md | VREF sigma 6.86, 6.05 and 8.27 mV; TC above 60 ppm/°C in 0, 0 and 1 of 200 samples, worst 69.1 |
+| VREF and TC sigma by device group (mm_ok=0 outside it), 30 samples at tt and slow_cold, schematic | `make mismatch_groups` | doc/mismatch.md | GROUPS_RESULT |
+| psrr at 10 kHz at the nine corners on the schematic, the extracted core and the extracted core without VDD-VA and VDD-VB | `make psrr_variants` | doc/crossings.md | 65.5, 62.5 and 62.6 dB worst (ff_wcs), extracted within 2.6-5.3 dB of the schematic |
+| wake over 8 mismatch samples at slow_cold and 8 at slow_cold_high, extracted core | `make wake_mc` | doc/mismatch.md | WAKE_MC_RESULT |
 
 ## Pins
 

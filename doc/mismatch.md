@@ -1,37 +1,51 @@
 # Mismatch record
 
-Longer fixed-seed mismatch runs than CI makes, on the extracted core with the other blocks as
-schematics with wire loads. `make mismatch_long` ran them once (long/mismatch_long.sh: signoff sim
-with `--samples 200` for VREF and long/mismatch.toml for the temperature sweep over 30 samples);
-long/mismatch_stats.py reduced the sample folders. The design is the one of the commit that added
-this file.
+Fixed-seed mismatch runs longer than CI's, outside CI. The core is the extracted one and the other
+blocks are schematics with wire loads, except in the breakdown by device group, which runs on the
+schematics. Every figure names its command; the circuits are those of commit 68e4535 unless a
+section names another.
 
-## VREF at 27 °C, tt
+## VREF and TC over 200 samples
 
-| samples | n | mean | sigma | extremes |
-|---|---|---|---|---|
-| 1-40 | 40 | 1202.7 mV | 10.89 mV | |
-| 41-200 | 160 | 1201.2 mV | 9.46 mV | |
-| 1-200 | 200 | 1201.5 mV | 9.75 mV | 1177.0-1235.7 mV |
+`make mismatch_long` (long/mismatch_long.sh) at commit 4d22abf:
 
-The specification's limit is 12 mV over a fixed-seed run; CI's 40 samples are samples 1-40 here.
-Every one of the 200 samples started (all lie in 1.0-1.4 V). The 40-sample estimate has about 11 %
-of spread of its own at this sigma, so the first 40 reading 10.9 mV against 9.5 mV for the next 160
-is within what 40 samples give.
+```
+signoff sim signoff/descurve.toml mismatch tc --corner tt,slow_cold,fast_hot --samples 200 -j 4
+```
 
-## Temperature coefficient over mismatch, -40 to 125 °C at 3.3 V, untrimmed
+then long/mismatch_stats.py on the sample folders; 78 minutes on 4 cores.
+The mismatch bench takes VREF at the corner's own temperature (27, -40 and 125 °C); the tc
+bench sweeps -40 to 125 °C at 3.3 V.
 
-| corner | n | mean | sigma | largest | above 60 ppm/°C |
-|---|---|---|---|---|---|
-| tt | 30 | 22.3 ppm/°C | 19.3 | 80.9 (sample 22) | 2 of 30 (samples 15, 22) |
-| slow_cold | 30 | 33.1 ppm/°C | 24.1 | 98.6 (sample 22) | 4 of 30 (samples 9, 14, 15, 22) |
+| corner | VREF mean | VREF sigma | VREF range | TC mean | TC sigma | TC worst (sample) | above 60 ppm/°C |
+|---|---|---|---|---|---|---|---|
+| tt | 1199.7 mV | 6.86 mV | 1179.8-1216.6 mV | 14.0 ppm/°C | 8.98 | 56.7 (171) | 0 of 200 |
+| slow_cold | 1204.5 mV | 6.05 mV | 1188.6-1220.3 mV | 18.5 ppm/°C | 11.0 | 56.6 (149) | 0 of 200 |
+| fast_hot | 1193.4 mV | 8.27 mV | 1167.3-1211.8 mV | 19.3 ppm/°C | 12.4 | 69.1 (171) | 1 of 200 (171) |
 
-Untrimmed, 2 of 30 samples at tt and 4 of 30 at slow_cold exceed 60 ppm/°C. The specification
-holds the temperature coefficient at the process corners (tc_ppm, 22.6 ppm/°C worst, met), not over
-mismatch, and production trim of VREF is its next step. The spread is set by the emitter array: each
-npn13G2 instance draws its own 10 % area error, which leaves about 2.7 % in the Q2/Q1 area ratio of
-one tile against eight, a PTAT error of VT·ln(1.027) that the core's gain of 8.7 turns into about
-17 ppm/°C of sigma. A trim of the PTAT gain (R3 or Rinj in units) would remove it.
+Samples 1-30, the 30 of CI's tc_mc_ppm row: worst 36.3 (tt), 44.8 (slow_cold) and 48.3 ppm/°C
+(fast_hot), none above 60. Samples 1-40, CI's vref_sigma_mv: 6.19, 5.44 and 7.49 mV.
+
+Before the changes below (extracted core at commit 4c459d5, 100 samples a corner): TC above 60
+ppm/°C in 2 (tt), 6 (slow_cold) and 5 (fast_hot) samples, worst 98.7, mean 20-28 and sigma
+15-18.5 ppm/°C; VREF sigma 9.75 mV at tt over 200 samples (commit 40d70bd).
+
+Sample 171 at fast_hot, the one above 60 ppm/°C, is also the worst at tt (56.7): its slope error is
+the sample's own, and the fast_hot corner's own slope adds to it. With 4 of 600 sweeps above 55 ppm/°C,
+the untrimmed TC still has no 4-sigma margin to 60; the production trim, which nulls the PTAT part
+of each sample's error at 27 °C, is the next step.
+
+## Design changes from the breakdown
+
+The breakdown below (design of commit 32bd2df) put half the VREF variance and 60 % of the slope's in
+the emitter array, 37 % of the VREF variance in the OTA, and 4 % in the resistors.
+
+| change | from | to | why |
+|---|---|---|---|
+| emitter tile | 16 npn13G2 | 32 (8 × 4), Q1 one tile, Q2 eight | the kit draws one 10 % area error an instance, so only the count helps: Q2/Q1 ratio sigma 2.65 % to 1.87 % |
+| R1 = R2, R4 = R5 | 50, 337 units | 52, 346 units | half the current density moves VBE1 18 mV down; the flat VREF back at 1.200 V |
+| OTA offset | 0.41 mV (commit 4c459d5) | 0.392 mV | larger pairs missed the wake rows (doc/attempts/ota_offset_sigma_mv.md); ota_offset_sigma_mv stands pending |
+| room beside R3 | none | 136 dummy units in the resistor array's middle row | the trim's fine ladder |
 
 ## VREF and TC sigma by device group, schematic
 
