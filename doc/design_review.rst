@@ -212,7 +212,8 @@ gives the figures. No limit of the specification was eased.
      - Breakdown by device group (doc/mismatch.md); emitter tiles of 32 (Q1 32 devices, Q2 256);
        R1/R2 52, R4/R5 346 units; room for the trim's ladder beside R3.
      - tc_mc_ppm (30 samples a corner); make mismatch_long; make mismatch_groups
-     - F3_STATUS
+     - met on the extracted core: tc_mc_ppm (30 samples a corner, 48.3 ppm/°C worst); over 200
+       samples 0 (tt), 0 (slow_cold) and 1 (fast_hot, 69.1) above 60; VREF sigma 6.86 mV at tt
    * - F4
      - The model was compared at points of its own fitting grid at 3.3 V only, with r_inj fitted
        at 1.37 kohm against one 2.36 kohm unit.
@@ -221,7 +222,8 @@ gives the figures. No limit of the specification was eased.
        comparison at seven temperatures off the grid and at 3.0 and 3.6 V at -40 and 125 °C; 1 Tohm
        shunts on the static decks, and a point that needs ngspice's transient fallback fails.
      - model (model_err_mv)
-     - F4_STATUS
+     - met on the extracted core: 0.52-0.65 mV at the three corners, worst at 125 °C and 3.6 V
+       (slow_cold), in the CI run at 306bbe8
    * - F5
      - Comments gave rejected sizes: a 2.03 kohm unit and 59/7 ratios in ip/kuijk.spice, FC of
        3.5-7.5 us in bench/rewake.spice, fc_hv as FC or PD in ip/ctrl.spice.
@@ -234,4 +236,5 @@ gives the figures. No limit of the specification was eased.
      - medium
      - A recorded wake run over 8 mismatch samples at slow_cold and 8 at slow_cold_high.
      - make wake_mc (doc/mismatch.md)
-     - F6_STATUS
+     - met on the extracted core: READY error 0.68 mV and VREF peak 1.230 V at worst over the 16
+       samples

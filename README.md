@@ -60,38 +60,37 @@ to Metal4 (the figure Magic extracts for the core's channel), 20 um for a node i
 
 doc/datasheet.md is the datasheet: every row with its limit, worst figure, corner and source, the
 curvature figures with I_NL on and off, the wake-up, power-down, supply rejection, layout and the
-model. Its figures come from `signoff run signoff/descurve.toml --release` at commit 40d70bd
-(SIGNOFF PASS, 34 of 34 rows, 27 minutes on 8 cores) and `signoff run signoff/core.toml` beside it
-(SIGNOFF PASS). The specification's rows from that run:
+model. Its figures come from CI's run of a clean clone at commit 306bbe8 (`bash .ci/run`, 28 minutes
+on 8 cores): `signoff run signoff/descurve.toml` (SIGNOFF OPEN, 35 of 36 rows met, ota_offset_sigma_mv
+in signoff/pending) and `signoff run signoff/core.toml` beside it (SIGNOFF PASS). The rows from that
+run, every one on the extracted core unless the source says otherwise:
 
-| row | limit | figure | corner | source | run |
-|---|---|---|---|---|---|
-| tc_ppm | at most 60 ppm/°C | 22.6 | slow_cold | extracted core | signoff run --release |
-| core_tc_ppm | at most 60 ppm/°C | 22.6 | slow_cold | extracted core, the drawn cell | signoff run signoff/core.toml |
-| tc_typ_ppm (stretch) | at most 15 ppm/°C | 5.46 | tt | extracted core | signoff run --release |
-| vref_typ_v | 1.19-1.21 V | 1.2019 | tt | extracted core | signoff run --release |
-| vref_sigma_mv | at most 12 mV | 10.89 | tt, 40 samples | extracted core | signoff run --release |
-| wake_us | at most 10 us | 7.826 | slow_cold | extracted core, sequencer in d_cosim | signoff run --release |
-| ready_error_mv | at most 2 mV | 1.13 | slow_cold | extracted core, sequencer in d_cosim | signoff run --release |
-| idd_active_ua | at most 30 uA | 19.4 | tt | extracted core | signoff run --release |
-| idd_pd_na | at most 100 nA | 8.22 | fast_hot, 125 °C | extracted core | signoff run --release |
-| psrr_db | at least 45 dB | 72.1 | fast_hot | extracted core | signoff run --release |
-| pm_deg | at least 45° | 64.4 | slow_cold, FC high | extracted core | signoff run --release |
-| model_err_mv | at most 1 mV | 0.278 (a) | slow_cold | model against extracted core | signoff run --release |
-| seq_failures, seq_reset_x | 0 | 0, 0 | none applies | RTL and model in Icarus | signoff run --release |
-| flow_violations | 0 | 0 | | routed sequencer | signoff run --release |
-| flow_setup_slack_ns, flow_hold_slack_ns | at least 0 ns | 68.78, 0.134 | slow, fast Liberty | routed sequencer | signoff run --release |
+| row | limit | figure | corner | source |
+|---|---|---|---|---|
+| tc_ppm | at most 60 ppm/°C | 16.4 | fast_hot | extracted core |
+| core_tc_ppm | at most 60 ppm/°C | 16.4 | fast_hot | extracted core, the drawn cell (signoff/core.toml) |
+| tc_typ_ppm (stretch) | at most 15 ppm/°C | 7.10 | tt | extracted core |
+| vref_typ_v | 1.19-1.21 V | 1.2002 | tt | extracted core |
+| vref_sigma_mv | at most 12 mV | 6.19 | tt, 40 samples | extracted core |
+| wake_us | at most 10 us | 7.826 | slow_cold | extracted core, sequencer in d_cosim |
+| ready_error_mv | at most 2 mV | 0.446 | slow_cold | extracted core, sequencer in d_cosim |
+| idd_active_ua | at most 30 uA | 20.9 | tt | extracted core |
+| idd_pd_na | at most 100 nA | 5.57 | fast_hot, 125 °C | extracted core |
+| psrr_db | at least 45 dB | 63.9 | fast_hot | extracted core |
+| pm_deg | at least 45° | 65.4 | slow_cold, FC high | extracted core |
+| model_err_mv | at most 1 mV | 0.647 | slow_cold, 125 °C, 3.6 V | model against extracted core |
+| tc_mc_ppm (project) | at most 60 ppm/°C, each of 30 samples | 48.3 | fast_hot | extracted core |
+| ota_offset_sigma_mv (project) | at most 0.3 mV | 0.392, open | tt, 30 samples | OTA and bias schematics |
+| seq_failures, seq_reset_x | 0 | 0, 0 | none applies | RTL and model in Icarus |
+| flow_violations | 0 | 0 | | routed sequencer |
+| flow_setup_slack_ns, flow_hold_slack_ns | at least 0 ns | 68.78, 0.134 | slow, fast Liberty | routed sequencer |
 
-(a) From the release run's model bench, which compared at seven points of its own fitting grid at
-3.3 V. The present bench compares at seven temperatures off that grid at 3.3 V and at 3.0 and
-3.6 V at -40 and 125 °C. Its figures, from one `signoff sim signoff/descurve.toml model --corner
-CORNER -j 2` run a corner (not a sign-off), are 0.261 mV at tt, 0.296 mV at slow_cold and 0.219 mV
-at fast_hot, each at 125 °C and 3.0 V (doc/datasheet.md, Model).
+The planted faults were caught in that run: fault_circuit_model (one output-mirror diode of the
+curvature generator wired as an output) by inl_hot_na at 2184-2704 nA, fault_logic (READY left out
+of the sequencer's reset) by seq_failures at 104, fault_layout (four emitters moved between Q1 and
+Q2) by LVS and fault_circuit (R3 one unit short) by core_tc_ppm at 272-299 ppm/°C.
 
-The planted faults were caught in those runs: fault_circuit_model (one output-mirror diode of the
-curvature generator wired as an output) by inl_hot_na at 2226-2753 nA, fault_logic (READY left out
-of the sequencer's reset) by seq_failures at 104, fault_layout by LVS and fault_circuit (R3 one unit
-short) by core_tc_ppm.
+Core area 91,350 um² (639.7 × 142.8 um), from 74,630 um² before the 32-device emitter tiles.
 
 ## Curves
 
@@ -110,7 +109,7 @@ error and no figure when a file, a column or a number is missing or unreadable.
 
 ## Layout
 
-`make layout` draws descurve_core (439 × 173 um) with layout/core.py, `make extracted` takes Magic's
+`make layout` draws descurve_core (639.7 × 142.8 um) with layout/core.py, `make extracted` takes Magic's
 netlist through signoff and layout/sim_netlist.py (selft=0 on every npn13G2, dummies dropped, the
 resistor bodies' capacitor-only nodes removed by an exact star-mesh transform), and `make picture`
 draws doc/core_layout.png. The datasheet describes the floorplan.
@@ -216,11 +215,11 @@ wake restarts from IDLE and READY rises 78 edges after the code, one fewer than 
 
 | record | command | file | result |
 |---|---|---|---|
-| each block's shortest bench at six crossing corners | `make crossings` | doc/crossings.md | CROSSINGS_RESULT |
+| each block's shortest bench at six crossing corners | `make crossings` | doc/crossings.md | every row met on the design of 68e4535; phase margin 64.9° (slow_cold_high, FC high) and psrr 62.5 dB (ff_wcs) the thinnest |
 | VREF and TC over 200 mismatch samples at tt, slow_cold and fast_hot, extracted core | `make mismatch_long` | doc/mismatch.md | VREF sigma 6.86, 6.05 and 8.27 mV; TC above 60 ppm/°C in 0, 0 and 1 of 200 samples, worst 69.1 |
-| VREF and TC sigma by device group (mm_ok=0 outside it), 30 samples at tt and slow_cold, schematic | `make mismatch_groups` | doc/mismatch.md | GROUPS_RESULT |
+| VREF and TC sigma by device group (mm_ok=0 outside it), 30 samples at tt and slow_cold, schematic | `make mismatch_groups` | doc/mismatch.md | array 40 % and OTA 42 % of the VREF variance (8.28 mV at tt), array 90 % of the slope's; 52 %, 37 % and 60 % before the 32-device tiles (32bd2df) |
 | psrr at 10 kHz at the nine corners on the schematic, the extracted core and the extracted core without VDD-VA and VDD-VB | `make psrr_variants` | doc/crossings.md | 65.5, 62.5 and 62.6 dB worst (ff_wcs), extracted within 2.6-5.3 dB of the schematic |
-| wake over 8 mismatch samples at slow_cold and 8 at slow_cold_high, extracted core | `make wake_mc` | doc/mismatch.md | WAKE_MC_RESULT |
+| wake over 8 mismatch samples at slow_cold and 8 at slow_cold_high, extracted core | `make wake_mc` | doc/mismatch.md | every sample met: READY error 0.68 mV and VREF peak 1.230 V at worst |
 
 ## Pins
 
@@ -254,9 +253,9 @@ Python 3 with matplotlib, IHP-Open-PDK under PDK_ROOT, OpenROAD-flow-scripts und
 OpenROAD and Yosys (read_slang built in), and `signoff`, the sign-off command that this
 project needs and does not contain. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed stands in signoff/pending. `make tc CORNER=tt` (and so on for every
-bench) runs one bench. A whole `bash .ci/run` took 22 minutes on 8 cores on a clean clone of
-5a034e8, most of it the three transients with the sequencer's clock (wake, powerup, rewake) at three
-corners.
+bench) runs one bench. A whole `bash .ci/run` took 28 minutes on 8 cores on a clean clone of
+306bbe8 (with a 2-core record running beside it), most of it the three transients with the
+sequencer's clock (wake, powerup, rewake) at three corners.
 
 ## Repository
 
@@ -277,5 +276,6 @@ corners.
 ## Pending
 
 signoff/pending lists every row not met and every part not built yet, and CI prints it. At this
-commit it is empty: every row of both configurations is met and every part of the specification
-is built. What the runs do not check is listed at the end of the datasheet.
+commit it holds one project row, ota_offset_sigma_mv (0.392 mV against 0.3 mV, three recorded
+attempts in doc/attempts/ota_offset_sigma_mv.md). Every row of the specification is met and every
+part of it is built. What the runs do not check is listed at the end of the datasheet.

@@ -5,15 +5,16 @@ of an accelerator SoC. The analog part runs from the 3.0-3.6 V I/O rail on sg13_
 npn13G2 junctions. A Kuijk core with an 8:1 emitter ratio sets the reference, and a piecewise
 curvature generator sinks a current from the core's output leg above a crossover of about 38 °C,
 so the range splits into two first-order segments. VREF holds within 60 ppm/°C from -40 to 125 °C,
-untrimmed, at every corner. The chip's power manager gates the macro with PD. A SystemVerilog
+untrimmed, at every corner and on each of 30 fixed-seed mismatch samples at each of them. The chip's power manager gates the macro with PD. A SystemVerilog
 sequencer on the 1.08-1.32 V core rail wakes it in under 8 us and raises READY once VREF is within
 2 mV of its final value.
 
 Every figure below names its source (extracted core, schematic, model, RTL or routed block) and the
-run that made it. The figures come from one run at commit 40d70bd:
-`signoff run signoff/descurve.toml --release`, whose last line was `SIGNOFF PASS descurve: 4 passed;
-not applicable: logic, liberty, arcs, reference, rebuilt` (34 of 34 rows, 27 minutes on 8 cores), and
-`signoff run signoff/core.toml` beside it (SIGNOFF PASS). "Extracted core" means the core from Magic's
+run that made it. The figures come from CI's run of a clean clone at commit 306bbe8 (`bash .ci/run`,
+28 minutes on 8 cores): `signoff run signoff/descurve.toml`, whose last line was `SIGNOFF OPEN
+descurve (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference,
+rebuilt` (35 of 36 rows met; ota_offset_sigma_mv, a project row, stands in signoff/pending), and
+`signoff run signoff/core.toml` beside it (SIGNOFF PASS). Records outside CI name their own runs. "Extracted core" means the core from Magic's
 netlist of the drawn cell, with bias, start-up and control as schematics with wire loads.
 
 ## Block diagram
@@ -75,49 +76,53 @@ design added beside the specification's; a stretch row gates nothing.
 
 | row | limit | worst | corner | all corners | source |
 |---|---|---|---|---|---|
-| tc_ppm, box method, -40 to 125 °C at 3.3 V | at most 60 ppm/°C | 22.6 | slow_cold | 5.46-22.6 | extracted core |
-| core_tc_ppm, the drawn cell alone (signoff/core.toml) | at most 60 ppm/°C | 22.6 | slow_cold | 5.46-22.6 | extracted core |
-| tc_typ_ppm (stretch) | at most 15 ppm/°C | 5.46 | tt | | extracted core |
-| vref_typ_v, settled after wake-up | 1.19-1.21 V | 1.2019 | tt | | extracted core |
-| vref_v, settled after wake-up | 1.176-1.224 V | 1.1965, 1.2056 | fast_hot, slow_cold | | extracted core |
-| vref_sigma_mv, 27 °C, 40 fixed-seed samples | at most 12 mV | 10.89 | tt | | extracted core |
+| tc_ppm, box method, -40 to 125 °C at 3.3 V | at most 60 ppm/°C | 16.4 | fast_hot | 7.10-16.4 | extracted core |
+| core_tc_ppm, the drawn cell alone (signoff/core.toml) | at most 60 ppm/°C | 16.4 | fast_hot | 7.10-16.4 | extracted core |
+| tc_typ_ppm (stretch) | at most 15 ppm/°C | 7.10 | tt | | extracted core |
+| vref_typ_v, settled after wake-up | 1.19-1.21 V | 1.2002 | tt | | extracted core |
+| vref_v, settled after wake-up | 1.176-1.224 V | 1.1940, 1.2049 | fast_hot, slow_cold | | extracted core |
+| vref_sigma_mv, 27 °C, 40 fixed-seed samples | at most 12 mV | 6.19 | tt | | extracted core |
 | wake_us, PD falling to READY | at most 10 us | 7.826 | slow_cold | 7.826 at each | extracted core, sequencer in d_cosim |
-| ready_error_mv, VREF from READY to the end | at most 2 mV | 1.132 | slow_cold | 0.090-1.132 | extracted core, sequencer in d_cosim |
-| idd_active_ua | at most 30 uA | 19.37 | tt | | extracted core |
-| idd_pd_na, -40, 27 and 125 °C | at most 100 nA | 8.22 | fast_hot, 125 °C | 0.22-8.22 | extracted core |
-| pd_vref_mv | at most 5 mV | 0.006 | fast_hot, 125 °C | | extracted core |
-| psrr_db at 10 kHz | at least 45 dB | 72.1 | fast_hot | 72.1-83.4 | extracted core |
-| pm_deg, FC high and low | at least 45° | 64.4 | slow_cold, FC high | 64.4-85.8 | extracted core |
-| startup_vref_v, slow VDD ramp, no kick | 1.176-1.224 V | 1.1965, 1.2056 | fast_hot, slow_cold | | extracted core |
-| model_err_mv, seven temperatures at 3.3 V and the supply ends at -40 and 125 °C | at most 1 mV | 0.278 (a) | slow_cold | 0.200-0.278 (a) | model against extracted core |
+| ready_error_mv, VREF from READY to the end | at most 2 mV | 0.446 | slow_cold | 0.117-0.446 | extracted core, sequencer in d_cosim |
+| idd_active_ua | at most 30 uA | 20.9 | tt | | extracted core |
+| idd_pd_na, -40, 27 and 125 °C | at most 100 nA | 5.57 | fast_hot, 125 °C | 0.15-5.57 | extracted core |
+| pd_vref_mv | at most 5 mV | 0.091 | slow_cold, 125 °C | | extracted core |
+| psrr_db at 10 kHz | at least 45 dB | 63.9 | fast_hot | 63.9-65.5 | extracted core |
+| pm_deg, FC high and low | at least 45° | 65.4 | slow_cold, FC high | 65.4-86.4 | extracted core |
+| startup_vref_v, slow VDD ramp, no kick | 1.176-1.224 V | 1.1940, 1.2047 | fast_hot, slow_cold | | extracted core |
+| model_err_mv, seven temperatures off the fitting grid at 3.3 V and the supply ends at -40 and 125 °C | at most 1 mV | 0.647 | slow_cold, 125 °C, 3.6 V | 0.523-0.647 | model against extracted core |
 | seq_failures | 0 | 0 | none applies | | RTL and model in Icarus |
 | seq_reset_x | 0 | 0 | none applies | | RTL in Icarus |
 | flow_violations | 0 | 0 | | | routed sequencer |
 | flow_setup_slack_ns, 5 % derate | at least 0 ns | 68.78 | slow Liberty, RST_N recovery | | routed sequencer |
 | flow_hold_slack_ns, 5 % derate | at least 0 ns | 0.134 | fast Liberty, PD removal | | routed sequencer |
-| inl_hot_na, I_NL at 125 °C (project) | 500-1500 nA | 701 | slow_cold | 701-872 | extracted core |
-| inl_room_na, I_NL at 25 °C (project) | at most 20 nA | 0.004 | fast_hot | | extracted core |
-| bow_typ_mv, with I_NL (project) | at most 2 mV | 1.08 | tt | | extracted core |
-| bow_nonl_typ_mv, without I_NL (stretch) | at most 3 mV | 2.07 | tt | | extracted core |
-| tc_nonl_ppm, without I_NL (stretch) | at most 60 ppm/°C | 19.1 | fast_hot | 10.5-19.1 | extracted core |
-| nl_loop_gain, I_NL's self-loop (project) | at most 0.2 | 0.150 | fast_hot | | nl schematic alone |
+| inl_hot_na, I_NL at 125 °C (project) | 500-1500 nA | 688 | slow_cold | 688-856 | extracted core |
+| inl_room_na, I_NL at 25 °C (project) | at most 20 nA | 0.0035 | fast_hot | | extracted core |
+| bow_typ_mv, with I_NL (project) | at most 2 mV | 1.41 | tt | | extracted core |
+| bow_nonl_typ_mv, without I_NL (stretch) | at most 3 mV | 3.07, missed | tt | | extracted core |
+| tc_nonl_ppm, without I_NL (stretch) | at most 60 ppm/°C | 25.4 | fast_hot | 8.30-25.4 | extracted core |
+| tc_mc_ppm, each of 30 fixed-seed mismatch samples (project) | at most 60 ppm/°C | 48.3 | fast_hot, sample 28 | 3.43-48.3 | extracted core |
+| ota_offset_sigma_mv, 30 fixed-seed samples (project) | at most 0.3 mV | 0.392, open | tt | | OTA and bias schematics |
+| nl_loop_gain, I_NL's self-loop (project) | at most 0.2 | 0.149 | fast_hot | | nl schematic alone |
 | flat_point_v, unshunted core (project) | 1.03-1.07 V | 1.042 | tt | | npn13G2 tiles, schematic |
-| startup_mc_v, 40 mismatch samples (project) | 1.0-1.4 V | 1.177-1.236 | tt | | extracted core |
-| startup_fc_v, FC high, no kick (project) | 1.176-1.224 V | 1.2059 | slow_cold | | extracted core |
-| vref_peak_v, PD falling to READY (project) | at most 1.26 V | 1.227 | slow_cold | 1.207-1.227 | extracted core, sequencer in d_cosim |
+| startup_mc_v, 40 mismatch samples (project) | 1.0-1.4 V | 1.187-1.213 | tt | | extracted core |
+| startup_fc_v, FC high, no kick (project) | 1.176-1.224 V | 1.2050 | slow_cold | | extracted core |
+| vref_peak_v, PD falling to READY (project) | at most 1.26 V | 1.236 | fast_hot | 1.206-1.236 | extracted core, sequencer in d_cosim |
 | powerup_wake_us, after a 10 us VDD ramp (project) | at most 10 us | 7.826 | slow_cold | | extracted core, sequencer in d_cosim |
-| powerup_ready_error_mv (project) | at most 2 mV | 1.135 | slow_cold | 0.090-1.135 | extracted core, sequencer in d_cosim |
+| powerup_ready_error_mv (project) | at most 2 mV | 0.456 | slow_cold | 0.117-0.456 | extracted core, sequencer in d_cosim |
 | rewake_wake_us, PD raised during FC (project) | at most 10 us | 7.826 | slow_cold | | extracted core, sequencer in d_cosim |
-| rewake_ready_error_mv (project) | at most 2 mV | 1.122 | slow_cold | 0.090-1.122 | extracted core, sequencer in d_cosim |
-| float_mv, PD, every node drawn to a rail (project) | at most 500 mV | 275 | slow_cold | | extracted core |
-| float_idd_vss_na, float_idd_vdd_na (project) | at most 100 nA | 8.03 | fast_hot | | extracted core |
+| rewake_ready_error_mv (project) | at most 2 mV | 0.477 | slow_cold | 0.115-0.477 | extracted core, sequencer in d_cosim |
+| float_mv, PD, every node drawn to a rail (project) | at most 500 mV | 274 | slow_cold | | extracted core |
+| float_idd_vss_na, float_idd_vdd_na (project) | at most 100 nA | 5.38 | fast_hot | | extracted core |
 | pd_bias_rail_mv (project) | at most 50 mV | 0.0003 | fast_hot, 125 °C | | extracted core |
 
-(a) From the release run, whose model bench compared at seven temperatures on its own fitting
-grid at 3.3 V only. The present bench gives 0.219-0.296 mV, worst at slow_cold, from single-corner
-runs that are not a sign-off (Model).
+The model row compares at points off its fitting grid and at both supply ends (Model). Over 200
+mismatch samples a corner (`make mismatch_long`, doc/mismatch.md) VREF's sigma is 6.86 mV (tt),
+6.05 mV (slow_cold) and 8.27 mV (fast_hot), and the TC is above 60 ppm/°C in one sample of the 600
+(69.1 ppm/°C, fast_hot).
 
-Core area: 439 × 173 um (75,778 um², at 58b87b9). DRC clean and LVS matched (signoff/core.toml).
+Core area: 639.7 × 142.8 um (91,350 um²). DRC clean and LVS matched (signoff/core.toml in the same
+CI run).
 
 ## Curvature correction
 
@@ -127,14 +132,14 @@ INL_SINK tied to VSS (I_NL off). Both use the extracted core.
 
 | corner | TC with I_NL | TC without | bow with I_NL | bow without | I_NL at 125 °C | crossover (model fit) |
 |---|---|---|---|---|---|---|
-| tt | 5.46 ppm/°C | 10.5 ppm/°C | 1.08 mV | 2.07 mV | 782 nA | 38.2 °C |
-| slow_cold | 22.6 ppm/°C | 14.1 ppm/°C | 4.51 mV | 2.82 mV | 701 nA | 39.2 °C |
-| fast_hot | 9.38 ppm/°C | 19.1 ppm/°C | 1.86 mV | 3.77 mV | 872 nA | 38.0 °C |
+| tt | 7.10 ppm/°C | 15.5 ppm/°C | 1.41 mV | 3.07 mV | 768 nA | 40.0 °C |
+| slow_cold | 15.5 ppm/°C | 8.30 ppm/°C | 3.08 mV | 1.65 mV | 688 nA | 41.0 °C |
+| fast_hot | 16.4 ppm/°C | 25.4 ppm/°C | 3.23 mV | 5.01 mV | 856 nA | 39.8 °C |
 
-The correction halves the bow at tt and fast_hot. At slow_cold the core's own first-order slope is
-positive (wcs passives), and I_NL adds to it above the crossover, so the TC there is worse with
-I_NL than without. The untrimmed slope spread of the process corners dominates slow_cold, and
-production trim is the next step. Below the crossover I_NL is a few pA (inl_room_na).
+The correction halves the bow at tt and cuts it by a third at fast_hot. At slow_cold the core's own
+first-order slope is positive (wcs passives), and I_NL adds to it above the crossover, so the TC
+there is worse with I_NL than without. The untrimmed slope spread of the process corners dominates
+slow_cold, and production trim is the next step. Below the crossover I_NL is a few pA (inl_room_na).
 
 ![VREF against temperature](vref_temperature.png)
 
@@ -163,14 +168,16 @@ Measured on the wake bench (extracted core, sequencer through d_cosim), from PD 
 | KICK falls | 1.826 us | 1.826 us | 1.826 us |
 | FC falls | 7.026 us | 7.026 us | 7.026 us |
 | READY rises | 7.826 us | 7.826 us | 7.826 us |
-| VREF error when FC falls | 0.14 mV | 1.05 mV | 0.10 mV |
-| VREF error after READY, largest | 0.28 mV | 1.13 mV | 0.09 mV |
-| VREF peak before READY | 1.207 V | 1.227 V | 1.215 V |
+| VREF error when FC falls | 0.05 mV | 0.32 mV | 0.33 mV |
+| VREF error after READY, largest | 0.12 mV | 0.45 mV | 0.12 mV |
+| VREF peak before READY | 1.206 V | 1.216 V | 1.236 V |
 
 The timing is the clock's, so it is the same at every corner. The 10 us limit leaves 2.2 us. The
 powerup bench (VDD ramped in 10 us under PD) and the rewake bench (PD raised during FC, released 3
-us later) give the same 7.826 us and a READY error of 1.14 mV at worst. At the six crossing corners
-of `make crossings` (doc/crossings.md) VREF's peak before READY stays under 1.26 V.
+us later) give the same 7.826 us and a READY error of 0.48 mV at worst. At the six crossing corners
+(doc/crossings.md) the READY error is 0.71 mV at worst (ff_wcs) and VREF's peak 1.227 V
+(fast_hot_low). Over 8 mismatch samples at slow_cold and 8 at slow_cold_high (`make wake_mc`,
+doc/mismatch.md) they are 0.68 mV and 1.230 V at worst.
 
 ![Wake-up at tt and slow_cold](wake.png)
 
@@ -182,40 +189,40 @@ RST_N clears KICK, FC and READY at once, without a clock.
 
 | condition | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| VDD current in PD, -40 °C | 0.23 nA | 0.22 nA | 0.29 nA |
-| VDD current in PD, 27 °C | 0.26 nA | 0.25 nA | 0.43 nA |
-| VDD current in PD, 125 °C | 4.24 nA | 2.95 nA | 8.22 nA |
+| VDD current in PD, -40 °C | 0.16 nA | 0.15 nA | 0.23 nA |
+| VDD current in PD, 27 °C | 0.17 nA | 0.15 nA | 0.36 nA |
+| VDD current in PD, 125 °C | 1.92 nA | 0.94 nA | 5.57 nA |
 
-VREF in PD is under 6 uV at every corner. With every node drawn to VSS and then to VDD through
-1e15 ohm (float bench), no node moves by more than 275 mV (slow_cold) and the supply current stays
-under 8.1 nA.
+VREF in PD is under 0.1 mV at every corner. With every node drawn to VSS and then to VDD through
+1e15 ohm (float bench), no node moves by more than 274 mV (slow_cold) and the supply current stays
+under 5.4 nA.
 
 ## Supply rejection and stability
 
-This section is newer than the release run above, since the supply rejection was redesigned after
-it (doc/failures.md). PSRR is from `make psrr_variants` at commit 58b87b9 (extracted core, with the
-schematic and the crossings in doc/crossings.md), the phase margins from
-`signoff sim signoff/descurve.toml loop --corner tt,slow_cold,fast_hot` on the same design (extracted
-core).
+PSRR and the phase margins at the three corners are from the CI run above (extracted core). Over
+the nine corners of long/crossings.toml, psrr at 10 kHz is 62.5 dB at worst on the extracted core
+(ff_wcs) and 65.5 dB on the schematic (`make psrr_variants` at commit 68e4535, doc/crossings.md);
+62.5 dB is the figure to design against.
 
 | corner | PSRR at 1 kHz | PSRR at 10 kHz | phase margin, FC low | phase margin, FC high |
 |---|---|---|---|---|
-| tt | 85.3 dB | 65.9 dB | 84.0° | 68.9° |
-| slow_cold | 84.7 dB | 65.7 dB | 83.6° | 65.9° |
-| fast_hot | 75.0 dB | 64.3 dB | 86.6° | 76.5° |
+| tt | 84.9 dB | 65.5 dB | 83.8° | 68.5° |
+| slow_cold | 84.3 dB | 65.4 dB | 83.4° | 65.4° |
+| fast_hot | 74.6 dB | 63.9 dB | 86.4° | 76.1° |
 
 At 10 kHz the supply reaches VREF by three routes, each an error at the OTA's input. They are the OTA's
 own tail and load, the current that VDD's ripple drives into VG's capacitance to nodes that do not
 follow VDD (the OTA must supply it, since VG follows VDD), and the pair's gate capacitance. The
 pair's bulk is its tail, so the last is gone. The dominant pole is 5.5-5.9 pF of PMOS gate from VG to
 VDD, whose capacitance all goes to VDD, and VG's wiring runs between VDD shields. The OTA runs at
-2.5 uA for its gm. The schematic gives 65.7-71.9 dB at the nine corners and the extracted core
-2.5-5.2 dB less, from the few fF of VG's wiring that still see VSS, VBG and IMP. No layout coupling
+2.5 uA for its gm. The schematic gives 65.5-71.7 dB at the nine corners and the extracted core
+2.6-5.3 dB less, from the few fF of VG's wiring that still see VSS, VBG and IMP. Without Magic's
+VDD-VA and VDD-VB capacitors (1.1 and 0.2 fF) the extracted figure moves by 0.1 dB at most. No layout coupling
 cancels the error. At fast_hot the rejection flattens below 1 kHz at 75 dB (0.2 mV per volt of
 VDD), where the tail, load and VG terms no longer cancel as closely as with the OTA's old current
 (85 dB). With FC high, Cf and the 2 pF load sit on VBG directly, which is the lower margin.
 ngspice's devices are silent in transient and it has no periodic noise analysis, so no noise
-figure is given. The curve below is from the release run, before the change.
+figure is given.
 
 ![Supply rejection](psrr.png)
 
@@ -225,14 +232,16 @@ figure is given. The curve below is from the release run, before the change.
 
 | block | size | drawn by | checks |
 |---|---|---|---|
-| descurve_core | 439 × 173 um, 75,778 um² | layout/core.py (klayout.db) | DRC clean, LVS 998 devices and 15 ports (`signoff run signoff/core.toml --only drc,lvs,pex` at 58b87b9), extracted rows above |
+| descurve_core | 639.7 × 142.8 um, 91,350 um² | layout/core.py (klayout.db) | DRC clean, LVS matched with 15 ports (signoff/core.toml in the CI run at 306bbe8), extracted rows above |
 | sequencer | die 105.6 × 102.1 um, core 57.6 × 56.7 um | stock OpenROAD flow (flow/) | 0 routing violations, slack above |
 | bias, start-up, control | not drawn | | schematics with estimated wire loads |
 
-The core holds, left to right, the 3×3 common-centroid emitter array (Q1 in the centre, Q2 the
-eight around it, a ring of dummies) with the curvature generator beside it, 781 rppd units of
-R1-R5 and Rinj interleaved with dummies, and the OTA with MP, Rf and Cf, with the compensation gates above. The
-ports leave on Metal4 at the left edge.
+The core holds, left to right, the 3×3 common-centroid emitter array of 32-device tiles (Q1 in the
+centre, Q2 the eight around it, a ring of dummies, 288 npn13G2 and their dummies), the curvature
+generator beside it, 803 rppd units of R1-R5 and Rinj interleaved with dummies, with 136 dummy
+units beside R3 in the middle row held for the trim's fine ladder, and the OTA with MP, Rf and Cf,
+with the compensation gates above. The ports leave on Metal4 at the left edge. The 32-device tiles
+took the core from 74,630 um² (commit 4c459d5) to 91,350 um².
 
 ![descurve_core](core_layout.png)
 
@@ -264,10 +273,10 @@ model bench (bench/model.py) writes them from the circuit at that corner:
 | tau_wake, e_fc, tau_pd | a transient with the sequencer's phases as sources (model_wake) |
 
 `make model_params` copies a sign-off run's files into model/params/. The files at this commit come
-from the three runs of the table below instead.
+from the CI run at 306bbe8 (`make model_params MODEL_RUN=<clone>/build/signoff/descurve/spec/model`).
 
 The model carries Rinj's TC. rppd's tc1 of about 175 ppm/K raises R_inj by 1.7 % from 27 to
-125 °C, which is 31 uV of the 1.87 mV that I_NL adds to VREF at 125 °C at tt (both from the tt
+125 °C, which is 31 uV of the 1.83 mV that I_NL adds to VREF at 125 °C at tt (both from the tt
 run's sweep files, model_sweep.txt and model_nonl.txt). With R_inj(T), the
 injection term matches the circuit's VREF with the generator on minus VREF with it off within
 1 uV over the whole sweep at each corner (injection_uv below), so the curvature term no longer
@@ -276,32 +285,28 @@ absorbs part of I_NL.
 The error is the model's VREF against the circuit's own operating point at 11 points, each its
 own ngspice run. Seven are at 3.3 V at -37, -13, 8, 33, 58, 86 and 118 °C, none a point of the
 fitting sweeps' 5 °C grid. Four are at 3.0 and 3.6 V at -40 and 125 °C, which check the supply
-term away from its own 27 °C. The decks of the sweeps and points run at reltol 1e-6. At the
+term away from its own 27 °C. The decks of the sweeps and points run at reltol 1e-6 with 1 Tohm
+from every node to ground: on the extracted core at fast_hot, -40 °C and 3.0 V the operating point
+found no solution without it, and ngspice's transient fallback returned an unsettled VREF 189 mV low
+(doc/failures.md). The bench now fails on a point that needs that fallback. At the
 project's 1e-4 the tt sweep without I_NL stayed 48 uV low from 70 °C up (the same deck run by
 hand at 1e-4, 1e-5 and 1e-6, the last two within 1 uV of each other).
 
-Model bench by corner, each from `signoff sim signoff/descurve.toml model --corner CORNER -j 2`
-on the extracted core (not a sign-off run):
+Model bench by corner, from the CI run (extracted core):
 
 | corner | largest error | at | r_inj | r_inj_tc | injection_uv | fit residual without I_NL | tau_wake | e_fc | tau_rf | tau_pd |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.261 mV | 125 °C, 3.0 V | 2.348 kohm | 175 ppm/K | 0.63 uV | 0.259 mV | 0.61 us | -0.32 mV | 5.34 us | 0.10 us |
-| slow_cold | 0.296 mV | 125 °C, 3.0 V | 2.575 kohm | 178 ppm/K | 0.55 uV | 0.293 mV | 0.93 us | -1.15 mV | 8.21 us | 0.09 us |
-| fast_hot | 0.219 mV | 125 °C, 3.0 V | 2.120 kohm | 171 ppm/K | 0.82 uV | 0.219 mV | 0.44 us | -0.12 mV | 2.95 us | 0.11 us |
+| tt | 0.586 mV | 125 °C, 3.6 V | 2.348 kohm | 175 ppm/K | 1.02 uV | 0.577 mV | 0.58 us | -0.09 mV | 5.35 us | 0.10 us |
+| slow_cold | 0.647 mV | 125 °C, 3.6 V | 2.575 kohm | 178 ppm/K | 0.82 uV | 0.642 mV | 0.79 us | -0.41 mV | 8.26 us | 0.09 us |
+| fast_hot | 0.523 mV | 125 °C, 3.6 V | 2.120 kohm | 171 ppm/K | 1.43 uV | 0.508 mV | 0.46 us | 0.13 mV | 2.93 us | 0.11 us |
 
 The largest error is at 125 °C at every corner. There the core's VREF without I_NL bends down
 faster than c(T) from about 110 °C up, and the fit of v0, k1 and kc leaves almost all of the
-error. At each end temperature the errors at 3.0 and 3.6 V differ by under 7 uV, so the supply
-term holds away from 27 °C. At the other points the error stays under 0.08 mV.
-
-The release run at 40d70bd compared at -40, -10, 15, 40, 70, 100 and 125 °C and 3.3 V only, all
-points of its 2.5 °C fitting grid, with r_inj fitted (1.37 kohm at tt against the unit's 2.35
-kohm). Its errors (0.240, 0.278 and 0.200 mV at tt, slow_cold and fast_hot, all at 125 °C) came
-from that comparison, and we have not run the present bench in a whole sign-off run. The time
-constants in the table are the same in both runs.
+error. At each end temperature the errors at 3.0 and 3.6 V differ by 12 uV or less, so the supply
+term holds away from 27 °C. At the other points the error stays under 0.18 mV.
 
 The wake-up is first order (no ringing), so the model's VREF is smooth where the circuit's
-overshoots by up to 22 mV during FC (slow_cold).
+overshoots during FC (VREF's peak before READY is 1.216 V at slow_cold).
 
 In a chip's SystemVerilog bench:
 
@@ -320,18 +325,21 @@ a missing, repeated or unknown parameter.
 
 ## Not met or not checked
 
-Every row of the specification and every project row is met. What the runs above do not check:
+Every row of the specification is met. One project row is not: ota_offset_sigma_mv, 0.392 mV against
+0.3 mV, stands in signoff/pending. Larger input pairs reached 0.257-0.300 mV but left the OTA wound
+up at wake-up, so ready_error_mv missed at one corner or another (doc/attempts/ota_offset_sigma_mv.md).
+The offset belongs to the production trim's budget. What the runs above do not check:
 
 - The bias, start-up and control blocks are not drawn. Their wire loads are an estimate (0.13 fF
   per um, 20-160 um a net).
 - nl_loop_gain and flat_point_v run on leaf schematics. The core is extracted as one cell, so they
   have no extracted counterpart.
-- The wake-up benches run no mismatch. The start-up's preset pair (2 against 32 npn13G2) leaves
-  VREF's peak before READY at 1.253 V for mean plus three sigma over 20 schematic seeds at
-  slow_cold_high, against 1.26 V (design review E1).
-- The untrimmed TC over mismatch is above 60 ppm/°C in 2 of 30 samples at tt and 4 of 30 at
-  slow_cold (`make mismatch_long`, doc/mismatch.md). The specification's TC row is on the nominal
-  circuit at each corner. Production trim is the next step.
+- CI's wake benches run no mismatch. The recorded run over 16 samples (`make wake_mc`) peaks at
+  1.230 V against 1.26 V; the start-up's preset pair (2 against 32 npn13G2) gave 1.253 V for mean
+  plus three sigma over 20 schematic seeds at slow_cold_high (design review E1).
+- tc_mc_ppm holds every one of 30 samples a corner. Over 200 samples a corner one sample is above
+  60 ppm/°C (69.1 at fast_hot, `make mismatch_long`, doc/mismatch.md), untrimmed. Production trim is
+  the next step.
 - No noise figure. ngspice's devices are silent in transient and it has no periodic noise analysis.
 - The sequencer's bench judges the model's VREF, not the circuit's. The circuit's READY error is
   the wake, powerup and rewake rows.

@@ -47,7 +47,45 @@ the emitter array, 37 % of the VREF variance in the OTA, and 4 % in the resistor
 | OTA offset | 0.41 mV (commit 4c459d5) | 0.392 mV | larger pairs missed the wake rows (doc/attempts/ota_offset_sigma_mv.md); ota_offset_sigma_mv stands pending |
 | room beside R3 | none | 136 dummy units in the resistor array's middle row | the trim's fine ladder |
 
-## VREF and TC sigma by device group, schematic
+## Breakdown by device group on the final design, schematic
+
+`make mismatch_groups` at commit 4d22abf, as described in the next section (110 minutes on 2 cores):
+
+| group | corner | n | VREF mean (mV) | VREF sigma (mV) | TC mean (ppm/°C) | TC sigma | TC max | above 60 | sigma of vhot - vcold (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| all | tt | 30 | 1198.1 | 8.28 | 16.9 | 12.5 | 49.4 (13) | 0 of 30 | 3.24 |
+| all | slow_cold | 30 | 1204.5 | 8.33 | 15.5 | 9.0 | 38.9 (10) | 0 of 30 | 3.24 |
+| array | tt | 30 | 1200.5 | 5.23 | 12.9 | 10.0 | 42.1 (24) | 0 of 30 | 3.07 |
+| array | slow_cold | 30 | 1206.9 | 5.23 | 20.4 | 9.5 | 41.3 (18) | 0 of 30 | 3.07 |
+| nl | tt | 30 | 1200.1 | 0.00 | 7.3 | 0.3 | 7.8 (10) | 0 of 30 | 0.06 |
+| nl | slow_cold | 30 | 1206.5 | 0.00 | 15.2 | 0.3 | 15.8 (3) | 0 of 30 | 0.06 |
+| ota | tt | 30 | 1199.9 | 5.39 | 7.6 | 2.6 | 13.4 (5) | 0 of 30 | 0.75 |
+| ota | slow_cold | 30 | 1206.3 | 5.43 | 15.1 | 3.7 | 22.9 (25) | 0 of 30 | 0.75 |
+| mp | tt | 30 | 1200.1 | 0.00 | 7.3 | 0.3 | 7.9 (20) | 0 of 30 | 0.05 |
+| mp | slow_cold | 30 | 1206.5 | 0.00 | 15.2 | 0.3 | 15.6 (24) | 0 of 30 | 0.05 |
+| resistors | tt | 30 | 1200.0 | 1.17 | 7.9 | 2.4 | 13.7 (9) | 0 of 30 | 0.71 |
+| resistors | slow_cold | 30 | 1206.4 | 1.18 | 14.6 | 3.5 | 23.2 (12) | 0 of 30 | 0.71 |
+| bias | tt | 30 | 1200.1 | 0.00 | 7.3 | 0.0 | 7.3 (29) | 0 of 30 | 0.00 |
+| bias | slow_cold | 30 | 1206.5 | 0.00 | 15.2 | 0.0 | 15.2 (21) | 0 of 30 | 0.00 |
+| rest | tt | 30 | 1200.1 | 0.00 | 7.3 | 0.0 | 7.3 (27) | 0 of 30 | 0.00 |
+| rest | slow_cold | 30 | 1206.5 | 0.00 | 15.2 | 0.0 | 15.2 (29) | 0 of 30 | 0.00 |
+
+| group | VREF sigma, before (32bd2df) | after | vhot - vcold sigma, before | after |
+|---|---|---|---|---|
+| all | 8.68 mV | 8.28 mV | 4.75 mV | 3.24 mV |
+| array | 6.27 mV | 5.23 mV | 3.69 mV | 3.07 mV |
+| ota | 5.30 mV | 5.39 mV | 0.56 mV | 0.75 mV |
+| resistors | 1.66 mV | 1.17 mV | 0.90 mV | 0.71 mV |
+
+Figures at tt (slow_cold within 0.1 mV). The array's 32-device tiles took its share of the VREF
+sigma from 6.3 to 5.2 mV and the slope's (vhot - vcold) from 3.7 to 3.1 mV, and the whole slope
+sigma fell from 4.75 to 3.24 mV: TC sigma 12.5 and 9.0 ppm/°C at tt and slow_cold against 14.2 and
+17.5, none of the 30 samples above 60 ppm/°C (2 before, at slow_cold). The array now carries 90 %
+of the slope variance and the OTA 40 % of VREF's; the OTA's offset is the next step
+(ota_offset_sigma_mv, pending). As before, a group's samples are not the chips of the all-on run,
+so only the variances compare, and the folded TC does not add (111 % for the array at slow_cold).
+
+## VREF and TC sigma by device group, schematic, design of commit 32bd2df
 
 `make mismatch_groups` (long/mismatch_groups.sh with long/mismatch_groups.py) made this table once,
 on the schematics (`--schematic`), seeds 1-30, at tt and slow_cold, for the design of commit
@@ -155,3 +193,31 @@ What halves each group's share (its variance):
   90 % of the ratio's variance, so R3's units at twice the area (w 1.41 um, l 12.5 um, the same
   2.36 kohm), or the one unit of every chain at that size, halves it.
 - nl, MP, bias, rest: nothing to halve (0.06 mV of slope or less).
+
+## Wake over mismatch
+
+`make wake_mc` (long/wake_mc.sh, long/wake_mc.toml) at commit 4d22abf, the wake bench on the
+extracted core with the sequencer in d_cosim over 8 fixed-seed samples at slow_cold and 8 at
+slow_cold_high (ss, wcs, 3.6 V, VDDD 1.32 V, -40 °C), each sample's figures by long/mismatch_stats.py
+`--each` (94 minutes on 2 cores):
+
+```
+signoff sim long/wake_mc.toml wake --corner slow_cold,slow_cold_high --samples 8 -j 2
+```
+
+| sample | slow_cold: READY error | slow_cold: VREF peak | slow_cold_high: READY error | slow_cold_high: VREF peak |
+|---|---|---|---|---|
+| 1 | 0.559 mV | 1.2211 V | 0.530 mV | 1.2264 V |
+| 2 | 0.332 mV | 1.2151 V | 0.512 mV | 1.2198 V |
+| 3 | 0.061 mV | 1.2202 V | 0.366 mV | 1.2226 V |
+| 4 | 0.547 mV | 1.2193 V | 0.575 mV | 1.2247 V |
+| 5 | 0.680 mV | 1.2229 V | 0.605 mV | 1.2302 V |
+| 6 | 0.496 mV | 1.2047 V | 0.501 mV | 1.2080 V |
+| 7 | 0.450 mV | 1.2198 V | 0.522 mV | 1.2243 V |
+| 8 | 0.421 mV | 1.2217 V | 0.465 mV | 1.2243 V |
+| nominal | 0.446 mV | 1.2165 V | 0.503 mV | 1.2206 V |
+
+Every sample holds READY within 2 mV and VREF's peak under 1.26 V: 0.68 mV and 1.230 V at worst
+(sample 5 at both corners), so no sample is a design failure. wake_us is 7.826 us in every sample:
+the sequencer's count sets it. The project rows of long/wake_mc.toml (wake_mc_ready_error_mv,
+wake_mc_vref_peak_v) are met.
