@@ -51,7 +51,8 @@ def compose(template, header, cells, analog, temp_c, params=None):
     return "".join(text)
 
 
-def run_deck(folder, name, deck):
+def run_deck(folder, name, deck, static=True):
+    """static: an operating point or DC sweep, whose points must not come from the transient fallback."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(deck)
@@ -66,6 +67,11 @@ def run_deck(folder, name, deck):
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         fail(f"{folder}/{name}: ngspice failed ({errors[0].strip() if errors else result.returncode})")
+    if static:
+        try:
+            fit.check_settled(log, f"{folder}/{name}")
+        except fit.FitError as error:
+            fail(str(error))
 
 
 def main():
@@ -106,7 +112,7 @@ def main():
     wake = os.path.join(work, "wake")
     run_deck(wake, "model_wake", compose(os.path.join(root, "bench/model_wake.spice"), header,
                                          env["SIGNOFF_NETLIST"], analog, corner_temp,
-                                         {"n_kick": counts["N_KICK"], "n_fc": counts["N_FC"]}))
+                                         {"n_kick": counts["N_KICK"], "n_fc": counts["N_FC"]}), static=False)
 
     # COMPARISON RUNS: the circuit's own operating point at each point
     circuit = {}
@@ -115,7 +121,6 @@ def main():
         run_deck(folder, "model_point", compose(os.path.join(root, "bench/model_point.spice"), header,
                                                 env["SIGNOFF_NETLIST"], analog, temp, {"vdd_point": vdd}))
         try:
-            fit.check_settled(open(os.path.join(folder, "model_point.log")).read(), folder)
             circuit[(temp, vdd)] = fit.read_single(os.path.join(folder, "model_point.txt"), "vref")
         except fit.FitError as error:
             fail(str(error))

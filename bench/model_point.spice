@@ -22,9 +22,10 @@ Cload VREF 0 2p
 * reltol 1e-6 over the project's 1e-4, whose solutions may sit tens of uV off: at 1e-4 the tt
 * sweep without I_NL stayed 48 uV low from 70 C up
 .option reltol=1e-6
-* 1 Tohm from each node to ground, 1.2 pA at VREF against uA in the core: PRESET between wakes and
-* the nl sink below its crossover carry only leakage, and on the extracted core at fast_hot, -40 C,
-* 3.0 V the operating point found no solution without it (bench/model.py fails on the fallback)
+* 1 Tohm from each node to ground in place of the sign-off's 10 Tohm, 1.2 pA at VREF against uA in
+* the core: PRESET between wakes and the nl sink below its crossover carry only leakage, and on the
+* extracted core at fast_hot, -40 C, 3.0 V the operating point found no solution with 10 Tohm
+* (bench/model.py fails on the transient fallback)
 .option rshunt=1e12
 
 .nodeset v(VREF)=1.2 v(xdut.xopen.VBG)=1.2

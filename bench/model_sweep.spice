@@ -25,8 +25,8 @@ Vinl  INL INL_SINK 0
 * reltol 1e-6 over the project's 1e-4, whose solutions may sit tens of uV off: at 1e-4 the tt
 * sweep without I_NL stayed 48 uV low from 70 C up
 .option reltol=1e-6
-* the same 1 Tohm to ground on each node as bench/model_point.spice, so the fit and the comparison
-* see one circuit
+* the same 1 Tohm to ground on each node as bench/model_point.spice (the sign-off's is 10 Tohm), so
+* the fit and the comparison see one circuit
 .option rshunt=1e12
 
 .nodeset v(VREF)=1.2 v(xdut.VBG)=1.2

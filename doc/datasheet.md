@@ -286,9 +286,9 @@ The error is the model's VREF against the circuit's own operating point at 11 po
 own ngspice run. Seven are at 3.3 V at -37, -13, 8, 33, 58, 86 and 118 °C, none a point of the
 fitting sweeps' 5 °C grid. Four are at 3.0 and 3.6 V at -40 and 125 °C, which check the supply
 term away from its own 27 °C. The decks of the sweeps and points run at reltol 1e-6 with 1 Tohm
-from every node to ground: on the extracted core at fast_hot, -40 °C and 3.0 V the operating point
+from every node to ground (the sign-off's other benches have 10 Tohm): on the extracted core at fast_hot, -40 °C and 3.0 V the operating point
 found no solution without it, and ngspice's transient fallback returned an unsettled VREF 189 mV low
-(doc/failures.md). The bench now fails on a point that needs that fallback. At the
+(doc/failures.md). The bench now fails on a sweep or point that needs that fallback. At the
 project's 1e-4 the tt sweep without I_NL stayed 48 uV low from 70 °C up (the same deck run by
 hand at 1e-4, 1e-5 and 1e-6, the last two within 1 uV of each other).
 
