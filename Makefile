@@ -2,7 +2,7 @@
 SEQ_TOP := descurve_seq_cosim
 SEQ_SOURCES := rtl/descurve_seq_cosim.sv rtl/descurve_seq.sv
 CONFIG := signoff/descurve.toml
-BENCHES := tc tc_nonl mismatch wake pd psrr loop startup powerup rewake float vbe_fit kuijk_dc bias_dc ota_ac nl_dc ls_tran powerup_order
+BENCHES := tc tc_nonl mismatch wake pd psrr loop startup powerup rewake clk_in float vbe_fit kuijk_dc bias_dc ota_ac nl_dc ls_tran powerup_order
 CORNER ?=
 PLOT_PYTHON := /usr/bin/python3
 KLAYOUT := bash layout/klayout.sh

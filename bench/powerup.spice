@@ -1,5 +1,6 @@
 * powerup: VDD ramp under PD, then PD falling to READY, whole circuit with the sequencer in the loop (rows powerup_wake_us, powerup_ready_error_mv)
 .include ip/descurve.spice
+.include bench/clock.spice
 
 * VDD from 0 to its final value in 10 us
 Vdd    vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -11,11 +12,10 @@ Vpd    pd_src 0 dc 0 pwl(0 {vddd} 11u {vddd} 11.001u 0)
 Rpd    pd_src PD 1k
 Vrst   rst_src 0 {vddd}
 Rrst   rst_src RST_N 1k
-* 10 MHz, 1 ns edges, from 1 us before PD falls: the chip's clock starts once VDD is up, and the
-* sequencer is held in reset under PD either way
-Vclk   clk_src 0 pulse(0 {vddd} 10.025u 1n 1n 49n 100n)
-Rclk   clk_src CLK 1k
-Xdut   VDD VDDD 0 PD CLK RST_N VREF READY descurve
+* 10 MHz; the sequencer is held in reset under PD through the ramp, so the solver's breakpoints
+* around the clock edge start 1 us before PD falls
+Xclock CLOCK bench_clock first=100
+Xdut   VDD VDDD 0 PD CLOCK RST_N VREF READY descurve_digital_clock
 Cload  VREF 0 2p
 Cready READY 0 10f
 

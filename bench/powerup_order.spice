@@ -1,5 +1,6 @@
 * powerup_order: the forbidden order, PD low while VDD still ramps; VDD when READY rises (record only, no row)
 .include ip/descurve.spice
+.include bench/clock.spice
 
 * VDD from 0 to its final value in 20 us, as in powerup
 Vdd    vdd_src 0 pwl(0 0 20u {vdd})
@@ -11,10 +12,9 @@ Vpd    pd_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 Rpd    pd_src PD 1k
 Vrst   rst_src 0 {vddd}
 Rrst   rst_src RST_N 1k
-* 10 MHz, 1 ns edges
-Vclk   clk_src 0 pulse(0 {vddd} 25n 1n 1n 49n 100n)
-Rclk   clk_src CLK 1k
-Xdut   VDD VDDD 0 PD CLK RST_N VREF READY descurve
+* 10 MHz
+Xclock CLOCK bench_clock
+Xdut   VDD VDDD 0 PD CLOCK RST_N VREF READY descurve_digital_clock
 Cload  VREF 0 2p
 Cready READY 0 10f
 

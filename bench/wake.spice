@@ -1,5 +1,6 @@
 * wake: PD falling to READY, whole circuit with the sequencer in the loop (rows wake_us, ready_error_mv, vref_v, vref_typ_v, idd_active_ua, vref_peak_v)
 .include ip/descurve.spice
+.include bench/clock.spice
 
 Vdd    vdd_src 0 {vdd}
 Rdd    vdd_src VDD 1
@@ -10,10 +11,9 @@ Vpd    pd_src 0 dc 0 pwl(0 {vddd} 2u {vddd} 2.001u 0)
 Rpd    pd_src PD 1k
 Vrst   rst_src 0 {vddd}
 Rrst   rst_src RST_N 1k
-* 10 MHz, 1 ns edges
-Vclk   clk_src 0 pulse(0 {vddd} 25n 1n 1n 49n 100n)
-Rclk   clk_src CLK 1k
-Xdut   VDD VDDD 0 PD CLK RST_N VREF READY descurve
+* 10 MHz
+Xclock CLOCK bench_clock
+Xdut   VDD VDDD 0 PD CLOCK RST_N VREF READY descurve_digital_clock
 Cload  VREF 0 2p
 Cready READY 0 10f
 

@@ -17,6 +17,7 @@ ANALOG = dict(vref_room=1.2, pd_vref=3e-3, sleep_load=33e6, active_load=330e3, p
 WAKE = dict(wake=5e-6, kick_start=0.5e-6, kick_end=1.5e-6, fc_start=1.5e-6, fc_end=4e-6, ready_falls=0,
             vref_final=1.21, settle=0.4e-6, vref_bump=0, bump_early=1e-3, bump_late=-3e-3, vbg_bump=40e-3, vbg_late=80e-3,
             load=300e3)
+CLOCK = dict(kick_start=0.3e-6, kick_end=1.5e-6, fc_start=1.4e-6, fc_end=6.6e-6, wake=7.35e-6, ready_never=0)
 LOOP = dict(vref_room=1.2, loop_gain=1000, pole1=1e3, pole2=1e6, source_r=10e3, load_r=90e3)
 
 
@@ -37,7 +38,9 @@ class Run:
         if not design:
             raise AssertionError(f"bench/{bench}.spice includes nothing from ip/")
         deck.append(f".include {CASES / standin}.spice")
-        deck += [line for line in lines[1:] if line not in design]
+        # the bench's own parts (its clock) from the project, wherever ngspice runs
+        deck += [re.sub(r"^\.include bench/", f".include {ROOT}/bench/", line) for line in lines[1:]
+                 if line not in design]
         with tempfile.TemporaryDirectory() as folder:
             (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
             (Path(folder) / "deck.spice").write_text("\n".join(deck) + "\n")
@@ -216,6 +219,27 @@ class Wake(DeckTest):
         self.assertIn("t_pd", run.measures)
         self.assertNotIn("t_ready", run.measures)
         self.assertNothingPrinted(run, ["wake_us", "ready_error_mv", "vref_v", "idd_active_ua"])
+
+
+class ClockInput(DeckTest):
+    def test_known_cycles(self):
+        figures = Run("clk_in", "standin_clock", CLOCK).figures
+        self.assertAlmostEqual(figures["clk_kick_cycles"], 12.0, delta=0.01)
+        self.assertAlmostEqual(figures["clk_fc_cycles"], 52.0, delta=0.01)
+        self.assertAlmostEqual(figures["clk_wake_cycles"], 73.5, delta=0.01)
+
+    def test_cell_edges_not_swapped(self):
+        # 3/4 of the 1 ns edge: the cell rises 0.25 ns late and falls 0.25 ns early, high 49.5 of 100 ns
+        figures = Run("clk_in", "standin_clock", CLOCK).figures
+        self.assertAlmostEqual(figures["clk_rise_delay_ns"], 0.25, delta=0.02)
+        self.assertAlmostEqual(figures["clk_fall_delay_ns"], -0.25, delta=0.02)
+        self.assertAlmostEqual(figures["clk_duty_pct"], 49.5, delta=0.05)
+
+    def test_no_ready_prints_nothing(self):
+        run = Run("clk_in", "standin_clock", dict(CLOCK, ready_never=1))
+        self.assertIn("t_kick_fall", run.measures)
+        self.assertNotIn("t_ready", run.measures)
+        self.assertNothingPrinted(run, ["clk_kick_cycles", "clk_wake_cycles", "clk_duty_pct"])
 
 
 class WakeFinalValue(DeckTest):

@@ -1,10 +1,11 @@
-* standin_descurve: descurve of known timing for bench/wake.spice. PD falling starts one 10 us RC
-* timer; READY, kick and fc switch where the timer passes the level of their time after PD falls.
+* standin_descurve: descurve_digital_clock of known timing for bench/wake.spice, its digital CLOCK
+* unused. PD falling starts one 10 us RC timer; READY, kick and fc switch where the timer passes the
+* level of their time after PD falls.
 * Params: wake, kick_start, kick_end, fc_start, fc_end (s after PD falls); ready_falls (0: READY
 * rises at wake; 1: READY starts high and falls there); vref_final (V); settle (s, time constant of
 * VREF and VBG from PD falling); vref_bump, bump_early, bump_late (V on VREF at 5, 10 and 15 us); vbg_bump,
 * vbg_late (V on VBG at 6 us and 15 us); load (ohm on VDD with PD low).
-.subckt descurve VDD VDDD VSS PD CLK RST_N VREF READY
+.subckt descurve_digital_clock VDD VDDD VSS PD CLOCK RST_N VREF READY
 XANALOG VDD VDDD VSS PD kick fc VREF descurve_analog
 
 * timer: 0 under PD, to 1 from PD falling
@@ -19,7 +20,7 @@ Bfc    fc    VSS V = v(VDDD)*passed({fc_start})*(1 - passed({fc_end}))
 
 * a resistor switched by PD
 Bload VDD VSS I = v(VDD)/{load}*(1 - v(PD)/v(VDDD))
-.ends descurve
+.ends descurve_digital_clock
 
 .subckt descurve_analog VDD VDDD VSS PD KICK FC VREF
 Xopen VDD VDDD VSS PD KICK FC VREF standin_open
