@@ -4,12 +4,16 @@
 # Magic carries no instance parameters over, and the HBT's thermal node stalls the solver at low
 # current and when cold. Magic writes each resistor body as a node that only capacitors touch; with no
 # DC path, the star-mesh transform removes it exactly, and half the matrix goes with it.
+# A coupling capacitor below COUPLING between two signal nets then goes to VSS from each side. That
+# keeps each net's total and cut the matrix's factor time by 40 % in the wake at tt.
 import heapq
 import re
 import sys
 
 SHUNT = 1e12    # a resistor to node 0 of at least this is a shunt that signoff adds, not a path
 SMALLEST = 1e-18  # Magic writes none smaller
+COUPLING = 0.1e-15  # 3,116 of the core's 4,559 capacitors, 62 fF of its 3,765
+GROUNDS = {"VSS", "VDD", "0"}  # a capacitor to either supply stays, for the supply rejection
 
 
 def value(word):
@@ -88,15 +92,28 @@ def transform(text):
             if other in islands and other not in done:
                 heapq.heappush(queue, (len(neighbours[other]), other))
 
-    pairs = sorted((a, b, farad) for a in neighbours for b, farad in neighbours[a].items()
-                   if a < b and farad >= SMALLEST)
+    # SMALL COUPLING TO VSS
+    kept_pairs, moved = {}, 0
+    for a in neighbours:
+        for b, farad in neighbours[a].items():
+            if a > b or farad < SMALLEST:
+                continue
+            if farad < COUPLING and a not in GROUNDS and b not in GROUNDS:
+                moved += 1
+                ends_to_vss = [tuple(sorted((a, "VSS"))), tuple(sorted((b, "VSS")))]
+            else:
+                ends_to_vss = [(a, b)]
+            for key in ends_to_vss:
+                kept_pairs[key] = kept_pairs.get(key, 0) + farad
+    pairs = sorted((a, b, farad) for (a, b), farad in kept_pairs.items())
     ends = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
     shunt_lines = [line for node, line in sorted(shunts.items()) if node not in islands]
     capacitor_lines = [f"Cw{index} {a} {b} {farad:.6g}" for index, (a, b, farad) in enumerate(pairs)]
     result = kept[:ends[-1]] + shunt_lines + capacitor_lines + kept[ends[-1]:]
     report = (f"selft=0 on {npn} npn13G2; {dummies} dummies and {len(islands)} capacitor-only nodes removed; "
               f"{len(capacitors)} capacitors, {1e15 * sum(capacitors.values()):.1f} fF, became "
-              f"{len(pairs)}, {1e15 * sum(farad for _, _, farad in pairs):.1f} fF")
+              f"{len(pairs)}, {1e15 * sum(farad for _, _, farad in pairs):.1f} fF, with {moved} couplings "
+              f"under {1e15 * COUPLING:g} fF moved to VSS at both ends")
     return "\n".join(result) + "\n", report
 
 

@@ -80,6 +80,25 @@ class SimNetlist(unittest.TestCase):
         self.assertAlmostEqual(found["VSS", "b"], 1e-15, delta=1e-21)
         self.assertAlmostEqual(found["VDD", "VSS"], 2e-15, delta=1e-21)
 
+    def test_small_coupling_to_vss_at_both_ends(self):
+        # 0.05 fF between the signal nets VA and d (in both orders of the names) goes to VSS from each
+        # side; 0.2 fF between them and 0.05 fF to VDD stay as they are
+        for pair in ("VA d", "d VA"):
+            text = NETLIST.replace("Cw5 d VSS 1e-19", f"Cw5 {pair} 5e-17\nCw6 VA VDD 5e-17")
+            result, output = run(text)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            found = capacitors(output)
+            self.assertEqual(set(found), {("VA", "VSS"), ("VSS", "d"), ("VA", "VDD")})
+            self.assertAlmostEqual(found["VA", "VSS"], 5.85e-15, delta=1e-21)
+            self.assertAlmostEqual(found["VSS", "d"], 5e-17, delta=1e-22)
+            self.assertAlmostEqual(found["VA", "VDD"], 5e-17, delta=1e-22)
+            self.assertIn("with 1 couplings under 0.1 fF moved to VSS", result.stdout)
+        text = NETLIST.replace("Cw5 d VSS 1e-19", "Cw5 VA d 2e-16")
+        found = capacitors(run(text)[1])
+        self.assertEqual(set(found), {("VA", "VSS"), ("VA", "d")})
+        self.assertAlmostEqual(found["VA", "d"], 2e-16, delta=1e-22)
+        self.assertAlmostEqual(found["VA", "VSS"], 5.8e-15, delta=1e-21)
+
     def test_already_set_or_no_npn_fails(self):
         for text in (NETLIST.replace("npn13g2 nx=1", "npn13g2 nx=1 selft=1"),
                      "\n".join(line for line in NETLIST.splitlines() if "npn" not in line) + "\n"):
