@@ -44,6 +44,10 @@ both pairs open, so the loop bench puts Tian's probe between VG_OTA and VG, the 
 through an ammeter between INL and INL_SINK, and tc_nonl ties INL_SINK to VSS, all on the extracted
 core. ip/descurve.spice adds the sequencer (rtl/descurve_seq.sv) through d_cosim; the digital bridges
 switch in 0.1 ns and drive sg13g2 buffer cells on VDDD, which drive ctrl's level shifters and READY.
+There, descurve_digital_clock takes the sequencer's clock as a digital node, and descurve adds the CLK
+pin's sg13g2 cell and bridge in front of it. The clocked benches (wake, powerup, rewake,
+powerup_order) drive descurve_digital_clock from bench/clock.spice, so no clock edge is an analog
+event, and bench clk_in shows the pin's cell passing the 10 MHz clock to the sequencer.
 
 Every core resistor is a chain of one straight rppd unit (w = 1 um, l = 8.87 um, 2.36 kohm), so the
 layout's bends and heads cancel in every ratio: R1 = R2 = 52 units, R3 = 6, R4 = R5 = 346, Rinj = 1.
@@ -240,7 +244,7 @@ final value. VDDD must be up whenever VDD is, because the level shifters take PD
 ## Set-up
 
 ```
-make sim              # builds the sequencer and the core, runs the wake-up bench at tt, writes build/plots/wake.png
+make sim              # builds the sequencer and the core, runs the wake-up bench at tt (2 minutes), writes build/plots/wake.png
 make flow             # the sequencer through the stock OpenROAD flow, three figures
 make seq              # the sequencer's Icarus bench and reset test, prints failures and unknown_outputs
 make test             # builds, runs the unit tests, the rule check and signoff run on every configuration in signoff/

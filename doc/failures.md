@@ -219,3 +219,58 @@ with VBG at 1.1998 V.
   deck that still needs the fallback. fast_hot then reads 0.52 mV (125 °C, 3.6 V) and 0.10 mV at
   -40 °C and 3.0 V (`signoff sim
   signoff/descurve.toml model --corner fast_hot`).
+
+## Clocked transients at 15 to 29 minutes a run (wake, powerup, rewake, every corner)
+CI's run at 757f669 spent 198 of its 400 CPU-minutes in the nine clocked transients, 25 to 29
+minutes a wake with eight runs sharing the cores.
+- Cause: the 10 MHz clock reached the sequencer through the CLK pin's sg13g2 cell and an adc_bridge,
+  so each of a run's 400 clock edges was an analog event of the whole circuit, solved step by step
+  through the cell's switching. The analog part itself changes only where KICK, FC and READY do. The
+  extraction is not most of it: the wake on the schematic took 17 CPU-minutes, and 5 ns clock edges
+  or a 100 ns step changed nothing.
+- Fix: the clocked benches drive descurve_digital_clock, whose sequencer takes the clock as a
+  digital node, from d_osc (bench/clock.spice). descurve keeps the CLK pin's cell and bridge, and
+  bench clk_in counts the pin's clock at the sequencer (rows clk_kick_cycles, clk_wake_cycles).
+  Side by side at tt, six runs at once, the wake took 117 CPU-seconds against 1029, powerup 123
+  against 724 and rewake 169 against 1054 (doc/simulation_cost.md).
+
+## Timestep too small at KICK with the clock's events alone (wake, powerup, rewake, fast_hot)
+With d_osc straight into the sequencer and nothing else, wake, powerup and rewake stopped at
+fast_hot 0.3 ns after the clock edge that raises KICK (timestep 2.5e-20 s, Newton failing at every
+step that ngspice tried), and rewake at tt where its second wake's KICK falls. A step limit of 5 or
+10 ns did not help at fast_hot.
+- Cause: with no analog event at the clock edges, the solver meets the 0.1 ns KICK edge of the
+  output bridge after steps of up to 20 ns. With the pin's clock, the clock's own edges had already
+  cut the steps to a fraction of a nanosecond there. One breakpoint a cycle, 0.06 ns before the
+  output, still failed at tt.
+- Fix: a source in bench/clock.spice that drives nothing puts two breakpoints a cycle, at 25 and
+  26 ns, around the clock edge at 25.76 ns. Every run at the three corners and the six crossings
+  finishes. A square clock through a bridge also finishes, at 45 % more CPU time (wake at tt, side by
+  side), with its edge taken at the analog point after the crossing, up to 1.3 ns late.
+
+## Extracted capacitors in every matrix (every bench on the extracted core)
+- Cause: after the star-mesh transform Magic's netlist of the core held 4,559 capacitors, 3,116 of
+  them couplings below 0.1 fF between signal nets (62 fF of 3,765). Each puts four entries into the
+  matrix, which the DC benches factor too.
+- Fix: layout/sim_netlist.py moves a coupling below 0.1 fF between two signal nets to VSS at both
+  ends, which keeps each net's total. Capacitors to VDD stay, for the supply rejection. 1,444
+  capacitors remain. The matrix's entries fall from 68,290 to 56,523 with fill-in, the wake's factor
+  time at tt from 36 to 21 s, and tc at tt from 27.5 to 21.0 s side by side, with the same figures.
+  The transients' figures move by up to 0.37 mV (vbg_peak_v at fast_hot, table in
+  doc/simulation_cost.md).
+
+## Temperature sweeps at 0.8 s a point (tc, every corner)
+CI's tc runs cost 108 CPU-minutes over 93 runs.
+- Cause: at tt on the extracted core, 9 s of the 27.5 s run is the first operating point, about 860
+  Newton iterations of ngspice's gmin stepping. Each later temperature takes about 14 iterations
+  and 0.5 s of model set-up: every rppd unit and MOS carries a model card of its own for mismatch,
+  and the OSDI models set each one up again at each temperature (in perf, setup_model and
+  setup_instance of r3_cmc and psp103, with pow, take about a third of the run).
+- Tried: a nodeset on 37 of the circuit's main nodes from the solved point (gmin stepping still ran,
+  866 iterations), Newton alone (no convergence in 1000 iterations, and NaN without gmin and source
+  stepping), noopiter (7 % off one point) and gminfactor=100 (4 % more), and the sweep from 125 °C
+  down (913 iterations against 1274, the same time).
+- Fix: none in the sweep. The smaller matrix above takes tc at tt from 27.5 to 21.0 s. The gmin
+  stepping and the bench's guard stay, since a trial point without gmin stepping fell to a wrong
+  state (VREF 1.098 V at tt, review row S1). startup (20.5 s at tt, 839 points at the 200 ns step
+  limit that the FC start-up at fast_cold needs) is left as it is.
