@@ -8,7 +8,8 @@ samples (D1-D8). The start-up's new preset current (a delta-VBE cell in place of
 the 3.6 V cold crossings missed vref_peak_v) was reviewed again by reading and by short schematic
 transients at nine corners, with and without the core alive at KICK and over 20 mismatch seeds
 (E1-E2); every other case worked there held. The finished design was read once more, with a
-clean clone's CI, 100 mismatch samples a corner and the supply rejection split by term (F1-F6). Each finding below was worked through a concrete case; the fix is in the design or
+clean clone's CI, 100 mismatch samples a corner and the supply rejection split by term (F1-F6).
+The cost of the checks was reviewed against CI's run at 757f669 (S1). Each finding below was worked through a concrete case; the fix is in the design or
 its benches, the fifth column names the bench or run that covers it, and the README's results table
 gives the figures. No limit of the specification was eased.
 
@@ -238,3 +239,16 @@ gives the figures. No limit of the specification was eased.
      - make wake_mc (doc/mismatch.md)
      - met on the extracted core: READY error 0.68 mV and VREF peak 1.230 V at worst over the 16
        samples
+   * - S1
+     - CI at 757f669 took 60 min 46 s and 400 CPU-minutes, 198 of them in the nine clocked
+       transients at 16-29 minutes a run: each edge of the sequencer's clock reached the analog
+       solver through the CLK pin's cell and a bridge. powerup and rewake started 35 minutes in,
+       behind the mismatch samples.
+     - high
+     - The clocked benches drive the sequencer's clock from d_osc as a digital node, with two
+       breakpoints a cycle around its edge; the CLK pin's cell has a bench of its own; couplings
+       under 0.1 fF go to VSS at both ends; the project's rows come in the order of their longest
+       run. Every figure of the transients within its stated tolerance (doc/simulation_cost.md).
+     - clk_in (clk_kick_cycles, clk_wake_cycles); CI's run at b72ded5
+     - met: each clocked transient at a seventh of its minutes or less; CI 18 min 59 s and
+       135 CPU-minutes

@@ -10,10 +10,10 @@ sequencer on the 1.08-1.32 V core rail wakes it in under 8 us and raises READY o
 2 mV of its final value.
 
 Every figure below names its source (extracted core, schematic, model, RTL or routed block) and the
-run that made it. The figures come from CI's run of a clean clone at commit 306bbe8 (`bash .ci/run`,
-28 minutes on 8 cores): `signoff run signoff/descurve.toml`, whose last line was `SIGNOFF OPEN
+run that made it. The figures come from CI's run of a clean clone at commit b72ded5 (`bash .ci/run`,
+19 minutes on 8 cores): `signoff run signoff/descurve.toml`, whose last line was `SIGNOFF OPEN
 descurve (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference,
-rebuilt` (35 of 36 rows met; ota_offset_sigma_mv, a project row, stands in signoff/pending), and
+rebuilt` (37 of 38 rows met; ota_offset_sigma_mv, a project row, stands in signoff/pending), and
 `signoff run signoff/core.toml` beside it (SIGNOFF PASS). Records outside CI name their own runs. "Extracted core" means the core from Magic's
 netlist of the drawn cell, with bias, start-up and control as schematics with wire loads.
 
@@ -83,7 +83,7 @@ design added beside the specification's; a stretch row gates nothing.
 | vref_v, settled after wake-up | 1.176-1.224 V | 1.1940, 1.2049 | fast_hot, slow_cold | | extracted core |
 | vref_sigma_mv, 27 °C, 40 fixed-seed samples | at most 12 mV | 6.19 | tt | | extracted core |
 | wake_us, PD falling to READY | at most 10 us | 7.826 | slow_cold | 7.826 at each | extracted core, sequencer in d_cosim |
-| ready_error_mv, VREF from READY to the end | at most 2 mV | 0.446 | slow_cold | 0.117-0.446 | extracted core, sequencer in d_cosim |
+| ready_error_mv, VREF from READY to the end | at most 2 mV | 0.454 | slow_cold | 0.118-0.454 | extracted core, sequencer in d_cosim |
 | idd_active_ua | at most 30 uA | 20.9 | tt | | extracted core |
 | idd_pd_na, -40, 27 and 125 °C | at most 100 nA | 5.57 | fast_hot, 125 °C | 0.15-5.57 | extracted core |
 | pd_vref_mv | at most 5 mV | 0.091 | slow_cold, 125 °C | | extracted core |
@@ -109,10 +109,10 @@ design added beside the specification's; a stretch row gates nothing.
 | startup_fc_v, FC high, no kick (project) | 1.176-1.224 V | 1.2050 | slow_cold | | extracted core |
 | vref_peak_v, PD falling to READY (project) | at most 1.26 V | 1.236 | fast_hot | 1.206-1.236 | extracted core, sequencer in d_cosim |
 | powerup_wake_us, after a 10 us VDD ramp (project) | at most 10 us | 7.826 | slow_cold | | extracted core, sequencer in d_cosim |
-| powerup_ready_error_mv (project) | at most 2 mV | 0.456 | slow_cold | 0.117-0.456 | extracted core, sequencer in d_cosim |
+| powerup_ready_error_mv (project) | at most 2 mV | 0.465 | slow_cold | 0.117-0.465 | extracted core, sequencer in d_cosim |
 | rewake_wake_us, PD raised during FC (project) | at most 10 us | 7.826 | slow_cold | | extracted core, sequencer in d_cosim |
-| rewake_ready_error_mv (project) | at most 2 mV | 0.477 | slow_cold | 0.115-0.477 | extracted core, sequencer in d_cosim |
-| float_mv, PD, every node drawn to a rail (project) | at most 500 mV | 274 | slow_cold | | extracted core |
+| rewake_ready_error_mv (project) | at most 2 mV | 0.482 | slow_cold | 0.116-0.482 | extracted core, sequencer in d_cosim |
+| float_mv, PD, every node drawn to a rail (project) | at most 500 mV | 272 | slow_cold | | extracted core |
 | float_idd_vss_na, float_idd_vdd_na (project) | at most 100 nA | 5.38 | fast_hot | | extracted core |
 | pd_bias_rail_mv (project) | at most 50 mV | 0.0003 | fast_hot, 125 °C | | extracted core |
 
@@ -168,13 +168,15 @@ Measured on the wake bench (extracted core, sequencer through d_cosim), from PD 
 | KICK falls | 1.826 us | 1.826 us | 1.826 us |
 | FC falls | 7.026 us | 7.026 us | 7.026 us |
 | READY rises | 7.826 us | 7.826 us | 7.826 us |
-| VREF error when FC falls | 0.05 mV | 0.32 mV | 0.33 mV |
+| VREF error when FC falls | 0.05 mV | 0.33 mV | 0.33 mV |
 | VREF error after READY, largest | 0.12 mV | 0.45 mV | 0.12 mV |
-| VREF peak before READY | 1.206 V | 1.216 V | 1.236 V |
+| VREF peak before READY | 1.207 V | 1.217 V | 1.236 V |
 
 The timing is the clock's, so it is the same at every corner. The 10 us limit leaves 2.2 us. The
 powerup bench (VDD ramped in 10 us under PD) and the rewake bench (PD raised during FC, released 3
-us later) give the same 7.826 us and a READY error of 0.48 mV at worst. At the six crossing corners
+us later) give the same 7.826 us and a READY error of 0.48 mV at worst. The benches drive the
+sequencer's clock as a digital signal, and bench clk_in shows the CLK pin's cell passing the 10 MHz
+clock to the sequencer with a delay of 0.10-0.30 ns (doc/simulation_cost.md). At the six crossing corners
 (doc/crossings.md) the READY error is 0.71 mV at worst (ff_wcs) and VREF's peak 1.227 V
 (fast_hot_low). Over 8 mismatch samples at slow_cold and 8 at slow_cold_high (`make wake_mc`,
 doc/mismatch.md) they are 0.68 mV and 1.230 V at worst.
@@ -232,7 +234,7 @@ figure is given.
 
 | block | size | drawn by | checks |
 |---|---|---|---|
-| descurve_core | 639.7 × 142.8 um, 91,350 um² | layout/core.py (klayout.db) | DRC clean, LVS matched with 15 ports (signoff/core.toml in the CI run at 306bbe8), extracted rows above |
+| descurve_core | 639.7 × 142.8 um, 91,350 um² | layout/core.py (klayout.db) | DRC clean, LVS matched with 15 ports (signoff/core.toml in the CI run at b72ded5), extracted rows above |
 | sequencer | die 105.6 × 102.1 um, core 57.6 × 56.7 um | stock OpenROAD flow (flow/) | 0 routing violations, slack above |
 | bias, start-up, control | not drawn | | schematics with estimated wire loads |
 
@@ -273,7 +275,7 @@ model bench (bench/model.py) writes them from the circuit at that corner:
 | tau_wake, e_fc, tau_pd | a transient with the sequencer's phases as sources (model_wake) |
 
 `make model_params` copies a sign-off run's files into model/params/. The files at this commit come
-from the CI run at 306bbe8 (`make model_params MODEL_RUN=<clone>/build/signoff/descurve/spec/model`).
+from the CI run at b72ded5 (`make model_params MODEL_RUN=<clone>/build/signoff/descurve/spec/model`).
 
 The model carries Rinj's TC. rppd's tc1 of about 175 ppm/K raises R_inj by 1.7 % from 27 to
 125 °C, which is 31 uV of the 1.83 mV that I_NL adds to VREF at 125 °C at tt (both from the tt
@@ -297,7 +299,7 @@ Model bench by corner, from the CI run (extracted core):
 | corner | largest error | at | r_inj | r_inj_tc | injection_uv | fit residual without I_NL | tau_wake | e_fc | tau_rf | tau_pd |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0.586 mV | 125 °C, 3.6 V | 2.348 kohm | 175 ppm/K | 1.02 uV | 0.577 mV | 0.58 us | -0.09 mV | 5.35 us | 0.10 us |
-| slow_cold | 0.647 mV | 125 °C, 3.6 V | 2.575 kohm | 178 ppm/K | 0.82 uV | 0.642 mV | 0.79 us | -0.41 mV | 8.26 us | 0.09 us |
+| slow_cold | 0.647 mV | 125 °C, 3.6 V | 2.575 kohm | 178 ppm/K | 0.82 uV | 0.642 mV | 0.79 us | -0.42 mV | 8.26 us | 0.09 us |
 | fast_hot | 0.523 mV | 125 °C, 3.6 V | 2.120 kohm | 171 ppm/K | 1.43 uV | 0.508 mV | 0.46 us | 0.13 mV | 2.93 us | 0.11 us |
 
 The largest error is at 125 °C at every corner. There the core's VREF without I_NL bends down
@@ -306,7 +308,7 @@ error. At each end temperature the errors at 3.0 and 3.6 V differ by 12 uV or le
 term holds away from 27 °C. At the other points the error stays under 0.18 mV.
 
 The wake-up is first order (no ringing), so the model's VREF is smooth where the circuit's
-overshoots during FC (VREF's peak before READY is 1.216 V at slow_cold).
+overshoots during FC (VREF's peak before READY is 1.217 V at slow_cold).
 
 In a chip's SystemVerilog bench:
 

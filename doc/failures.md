@@ -245,8 +245,9 @@ step that ngspice tried), and rewake at tt where its second wake's KICK falls. A
   output, still failed at tt.
 - Fix: a source in bench/clock.spice that drives nothing puts two breakpoints a cycle, at 25 and
   26 ns, around the clock edge at 25.76 ns. Every run at the three corners and the six crossings
-  finishes. A square clock through a bridge also finishes, at 45 % more CPU time (wake at tt, side by
-  side), with its edge taken at the analog point after the crossing, up to 1.3 ns late.
+  finishes. A clock from an analog source through a bridge finishes too, but a square wave costs
+  45 % more CPU time (wake at tt, side by side), and the bridge takes the edge at the solver's next
+  point after the crossing, up to 1.3 ns late (a sawtooth with two corners a cycle, rewake at tt).
 
 ## Extracted capacitors in every matrix (every bench on the extracted core)
 - Cause: after the star-mesh transform Magic's netlist of the core held 4,559 capacitors, 3,116 of
@@ -256,7 +257,7 @@ step that ngspice tried), and rewake at tt where its second wake's KICK falls. A
   ends, which keeps each net's total. Capacitors to VDD stay, for the supply rejection. 1,444
   capacitors remain. The matrix's entries fall from 68,290 to 56,523 with fill-in, the wake's factor
   time at tt from 36 to 21 s, and tc at tt from 27.5 to 21.0 s side by side, with the same figures.
-  The transients' figures move by up to 0.37 mV (vbg_peak_v at fast_hot, table in
+  The transients' figures move by up to 0.39 mV (vbg_peak_v at fast_hot, table in
   doc/simulation_cost.md).
 
 ## Temperature sweeps at 0.8 s a point (tc, every corner)
