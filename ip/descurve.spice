@@ -2,8 +2,8 @@
 .include ip/analog.spice
 
 * SEQUENCER WITH ITS PIN CELLS
-* CLOCK is a digital node: the clocked benches drive it from d_osc, and descurve from the CLK pin's cell.
-* A clock through an analog cell and bridge makes every edge an analog event (five times the cost).
+* CLOCK is a digital node, driven by the CLK pin's cell in descurve and straight by the clocked
+* benches: through the cell every clock edge is an analog event of the whole circuit.
 .subckt descurve_sequencer VDDD VSS PD CLOCK RST_N KICK FC READY
 
 * input cells: the sequencer's pin load and a full-swing edge for the bridge

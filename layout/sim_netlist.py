@@ -100,10 +100,10 @@ def transform(text):
                 continue
             if farad < COUPLING and a not in GROUNDS and b not in GROUNDS:
                 moved += 1
-                ends_to_vss = [tuple(sorted((a, "VSS"))), tuple(sorted((b, "VSS")))]
+                keys = [tuple(sorted((a, "VSS"))), tuple(sorted((b, "VSS")))]
             else:
-                ends_to_vss = [(a, b)]
-            for key in ends_to_vss:
+                keys = [(a, b)]
+            for key in keys:
                 kept_pairs[key] = kept_pairs.get(key, 0) + farad
     pairs = sorted((a, b, farad) for (a, b), farad in kept_pairs.items())
     ends = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
