@@ -222,15 +222,20 @@ class Wake(DeckTest):
 
 
 class ClockInput(DeckTest):
+    # one run of the known stand-in serves both known-answer tests
+    @classmethod
+    def setUpClass(cls):
+        cls.known = Run("clk_in", "standin_clock", CLOCK)
+
     def test_known_cycles(self):
-        figures = Run("clk_in", "standin_clock", CLOCK).figures
+        figures = self.known.figures
         self.assertAlmostEqual(figures["clk_kick_cycles"], 12.0, delta=0.01)
         self.assertAlmostEqual(figures["clk_fc_cycles"], 52.0, delta=0.01)
         self.assertAlmostEqual(figures["clk_wake_cycles"], 73.5, delta=0.01)
 
     def test_cell_edges_not_swapped(self):
         # 3/4 of the 1 ns edge: the cell rises 0.25 ns late and falls 0.25 ns early, high 49.5 of 100 ns
-        figures = Run("clk_in", "standin_clock", CLOCK).figures
+        figures = self.known.figures
         self.assertAlmostEqual(figures["clk_rise_delay_ns"], 0.25, delta=0.02)
         self.assertAlmostEqual(figures["clk_fall_delay_ns"], -0.25, delta=0.02)
         self.assertAlmostEqual(figures["clk_duty_pct"], 49.5, delta=0.05)
