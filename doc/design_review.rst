@@ -252,3 +252,10 @@ gives the figures. No limit of the specification was eased.
      - clk_in (clk_kick_cycles, clk_wake_cycles); CI's run at b72ded5
      - met: each clocked transient at a seventh of its minutes or less; CI 18 min 59 s and
        135 CPU-minutes
+   * - G1
+     - The datasheet promised the TC on every mismatch sample and VREF's peak at any load, and
+       omitted that VREF sources no DC current.
+     - low
+     - Statements narrowed; no-load peak and Rf stated.
+     - mismatch_long; wake and model runs by hand
+     - met

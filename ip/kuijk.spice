@@ -77,7 +77,7 @@ XQ2H  C2 VSS VSS descurve_npn_tile
 
 * output filter; the fast-charge switch across Rf is in descurve_ctrl
 * rhigh carries no DC current here, so its TC does not reach VREF
-* folded in ten 36.4u segments, 1.09 Mohm
+* folded in ten 36.4u segments: 1.20 Mohm at tt and 27 C, 0.71-1.74 Mohm over the corners
 XRF   VBG VREF VSS rhigh w=0.5u l=36.4u b=9
 XCF   VREF VSS cap_cmim w=40u l=40u
 .ends descurve_kuijk

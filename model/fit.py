@@ -53,7 +53,7 @@ def read_single(path, name):
 
 def check_settled(log, where):
     """An operating point that ngspice reached only by its transient fallback is no measurement:
-    the fallback stops at a fixed time, before the 1.09 Mohm output filter has settled."""
+    the fallback stops at a fixed time, before the output filter (Rf 0.71-1.74 Mohm) has settled."""
     if re.search(r"transient op started", log, re.IGNORECASE):
         raise FitError(f"{where}: the operating point came from ngspice's transient fallback")
 

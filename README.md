@@ -235,7 +235,7 @@ wake restarts from IDLE and READY rises 78 edges after the code, one fewer than 
 | PD | VDDD logic | high: every analog branch off, sequencer in reset, VREF pulled to VSS |
 | CLK | VDDD logic | 10 MHz sequencer clock |
 | RST_N | VDDD logic | active-low reset of the sequencer |
-| VREF | analog | 1.2 V, loaded by up to 2 pF |
+| VREF | analog | 1.2 V, loaded by up to 2 pF. VREF drives capacitive loads only (gates and capacitors). It leaves the core through Rf, so a DC load current shifts VREF by Rf times that current (Rf 1.20 Mohm at tt, doc/datasheet.md). |
 | READY | VDDD logic | high once VREF is within 2 mV of its final value, low in PD or reset |
 
 The chip must hold PD high or RST_N low until VDD has reached 3.0 V. The sequencer only counts

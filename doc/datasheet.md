@@ -5,9 +5,9 @@ of an accelerator SoC. The analog part runs from the 3.0-3.6 V I/O rail on sg13_
 npn13G2 junctions. A Kuijk core with an 8:1 emitter ratio sets the reference, and a piecewise
 curvature generator sinks a current from the core's output leg above a crossover of about 38 °C,
 so the range splits into two first-order segments. VREF holds within 60 ppm/°C from -40 to 125 °C,
-untrimmed, at every corner and on each of 30 fixed-seed mismatch samples at each of them. The chip's power manager gates the macro with PD. A SystemVerilog
-sequencer on the 1.08-1.32 V core rail wakes it in under 8 us and raises READY once VREF is within
-2 mV of its final value.
+untrimmed, at every corner. Over mismatch, one sample in 600 exceeds it (69.1 ppm/°C at fast_hot).
+The chip's power manager gates the macro with PD. A SystemVerilog sequencer on the 1.08-1.32 V
+core rail wakes it in under 8 us and raises READY once VREF is within 2 mV of its final value.
 
 Every figure below names its source (extracted core, schematic, model, RTL or routed block) and the
 run that made it. The figures come from CI's run of a clean clone at commit b72ded5 (`bash .ci/run`,
@@ -45,6 +45,14 @@ Bias, start-up and control are schematics with estimated wire loads.
 | CLK frequency | | 10 | 10 | MHz |
 | VREF load | | | 2 | pF |
 
+VREF drives capacitive loads only (gates and capacitors). It leaves the core through Rf, so a DC
+load current shifts VREF by Rf times that current. Rf is 1.20 Mohm at tt, 1.74 Mohm at slow_cold
+and 0.71 Mohm at fast_hot, each at its corner's temperature: VREF's impedance at 100 Hz, the model
+bench's filter figure (model_sweep), from `signoff sim signoff/descurve.toml model` at commit
+2d80387. So 1 nA drawn from VREF moves it by 1.2 mV at tt and 1.7 mV at slow_cold, and 10 nA by
+12 and 17 mV, past READY's 2 mV: a leakage of a few nA at 125 °C, a resistive divider or the average
+current of a switched-capacitor input does that.
+
 The sign-off corners are tt (3.3 V, VDDD 1.2 V, 27 °C), slow_cold (ss devices, wcs passives and
 bipolars, 3.0 V, 1.08 V, -40 °C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 °C).
 
@@ -57,7 +65,7 @@ bipolars, 3.0 V, 1.08 V, -40 °C) and fast_hot (ff, bcs, 3.6 V, 1.32 V, 125 °C)
 | PD | VDDD logic | in | high: every analog branch off, sequencer in reset, VREF pulled to VSS |
 | CLK | VDDD logic | in | 10 MHz sequencer clock |
 | RST_N | VDDD logic | in | active-low asynchronous reset of the sequencer |
-| VREF | analog | out | 1.2 V, up to 2 pF |
+| VREF | analog | out | 1.2 V, up to 2 pF. VREF drives capacitive loads only (gates and capacitors). It leaves the core through Rf, so a DC load current shifts VREF by Rf times that current. |
 | READY | VDDD logic | out | high once VREF is within 2 mV of its final value, low in PD or reset |
 
 Power-up order:
@@ -107,7 +115,7 @@ design added beside the specification's; a stretch row gates nothing.
 | flat_point_v, unshunted core (project) | 1.03-1.07 V | 1.042 | tt | | npn13G2 tiles, schematic |
 | startup_mc_v, 40 mismatch samples (project) | 1.0-1.4 V | 1.187-1.213 | tt | | extracted core |
 | startup_fc_v, FC high, no kick (project) | 1.176-1.224 V | 1.2050 | slow_cold | | extracted core |
-| vref_peak_v, PD falling to READY (project) | at most 1.26 V | 1.236 | fast_hot | 1.206-1.236 | extracted core, sequencer in d_cosim |
+| vref_peak_v, PD falling to READY, with 2 pF on VREF; a lighter load peaks higher, and with no load VREF exceeds 1.26 V during the kick (project) | at most 1.26 V | 1.236 | fast_hot | 1.206-1.236 | extracted core, sequencer in d_cosim |
 | powerup_wake_us, after a 10 us VDD ramp (project) | at most 10 us | 7.826 | slow_cold | | extracted core, sequencer in d_cosim |
 | powerup_ready_error_mv (project) | at most 2 mV | 0.465 | slow_cold | 0.117-0.465 | extracted core, sequencer in d_cosim |
 | rewake_wake_us, PD raised during FC (project) | at most 10 us | 7.826 | slow_cold | | extracted core, sequencer in d_cosim |
@@ -170,7 +178,22 @@ Measured on the wake bench (extracted core, sequencer through d_cosim), from PD 
 | READY rises | 7.826 us | 7.826 us | 7.826 us |
 | VREF error when FC falls | 0.05 mV | 0.33 mV | 0.33 mV |
 | VREF error after READY, largest | 0.12 mV | 0.45 mV | 0.12 mV |
-| VREF peak before READY | 1.207 V | 1.217 V | 1.236 V |
+| VREF peak before READY, with 2 pF on VREF; a lighter load peaks higher, and with no load VREF exceeds 1.26 V during the kick | 1.207 V | 1.217 V | 1.236 V |
+
+VREF's peak before READY against its load, and the phase it falls in, from the wake bench with its
+load changed and run by hand at commit 2d80387 (`signoff sim signoff/descurve.toml wake --corner tt`
+and `--corner fast_hot`, extracted core). The 2 pF runs repeat the CI run's figures. slow_cold was
+not run:
+
+| VREF load | tt | fast_hot |
+|---|---|---|
+| 2 pF | 1.207 V, FC high | 1.236 V, KICK high |
+| 1 pF | 1.242 V, KICK high | 1.280 V, KICK high |
+| none | 1.287 V, KICK high | 1.314 V, KICK high |
+
+During KICK the preset charges VBG, Cf and the load together through the closed switch, and the
+lighter the load, the further VBG and VREF overshoot. READY is low then: with no load the wake
+still takes 7.826 us and the READY error is 0.10 mV (tt) and 0.17 mV (fast_hot).
 
 The timing is the clock's, so it is the same at every corner. The 10 us limit leaves 2.2 us. The
 powerup bench (VDD ramped in 10 us under PD) and the rewake bench (PD raised during FC, released 3
@@ -308,7 +331,7 @@ error. At each end temperature the errors at 3.0 and 3.6 V differ by 12 uV or le
 term holds away from 27 °C. At the other points the error stays under 0.18 mV.
 
 The wake-up is first order (no ringing), so the model's VREF is smooth where the circuit's
-overshoots during FC (VREF's peak before READY is 1.217 V at slow_cold).
+overshoots during FC (VREF's peak before READY is 1.217 V at slow_cold with 2 pF).
 
 In a chip's SystemVerilog bench:
 
@@ -336,9 +359,13 @@ The offset belongs to the production trim's budget. What the runs above do not c
   per um, 20-160 um a net).
 - nl_loop_gain and flat_point_v run on leaf schematics. The core is extracted as one cell, so they
   have no extracted counterpart.
-- CI's wake benches run no mismatch. The recorded run over 16 samples (`make wake_mc`) peaks at
-  1.230 V against 1.26 V; the start-up's preset pair (2 against 32 npn13G2) gave 1.253 V for mean
-  plus three sigma over 20 schematic seeds at slow_cold_high (design review E1).
+- CI's wake benches run no mismatch. The recorded run over 16 samples (`make wake_mc`, 2 pF on
+  VREF) peaks at 1.230 V against 1.26 V; the start-up's preset pair (2 against 32 npn13G2) gave
+  1.253 V for mean plus three sigma over 20 schematic seeds at slow_cold_high (design review E1).
+- CI's wake benches load VREF with 2 pF alone, and vref_peak_v holds at that load. A lighter load
+  peaks higher during KICK: 1.280 V with 1 pF and 1.314 V with none at fast_hot (Wake-up), under
+  the core rail's 1.32 V but above 1.26 V. Nothing gates a lighter load.
+- No run draws DC current from VREF. Its shift is Rf times the current (Operating conditions).
 - tc_mc_ppm holds every one of 30 samples a corner. Over 200 samples a corner one sample is above
   60 ppm/°C (69.1 at fast_hot, `make mismatch_long`, doc/mismatch.md), untrimmed. Production trim is
   the next step.

@@ -210,10 +210,10 @@ on the extracted core, and VBG dipped 180 mV after KICK.
 CI's model row read 189.2 mV at fast_hot: the circuit's point at -40 °C and 3.0 V gave VREF 1.008 V,
 with VBG at 1.1998 V.
 - Cause: the point's operating point. Newton, gmin stepping and source stepping failed there, and
-  ngspice's transient fallback stopped before the output filter (1.09 Mohm and Cf, 2.9 us) had
-  settled. Between wakes PRESET (the start-up's replica) and the nl sink below its crossover carry
-  only leakage; a temperature continuation from 27 °C at 3.0 V lost its solution at -38 °C too. The
-  schematic converges at the same point (0.52 mV).
+  ngspice's transient fallback stopped before the output filter (Rf of 0.71-1.74 Mohm and Cf,
+  2.9-8.3 us) had settled. Between wakes PRESET (the start-up's replica) and the nl sink below its
+  crossover carry only leakage; a temperature continuation from 27 °C at 3.0 V lost its solution
+  at -38 °C too. The schematic converges at the same point (0.52 mV).
 - Fix: 1 Tohm from every node to ground in the model's static decks (`.option rshunt=1e12` over the
   sign-off's 1e13, 1.2 pA at VREF against uA in the core), and bench/model.py fails on a static
   deck that still needs the fallback. fast_hot then reads 0.52 mV (125 °C, 3.6 V) and 0.10 mV at
